@@ -1,0 +1,34 @@
+# gadres build and check targets
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RESIDUE_RUN := build/signoff/gadres.sim.residue/spec/residue/tt
+
+.PHONY: all tables size sim test pytest signoff clean
+
+all: tables size
+
+tables:
+	$(PYTHON) -m sizing.tables --out build/tables
+	$(PYTHON) -m sizing.delay_table --out build/tables
+
+size:
+	$(PYTHON) -m sizing.sizer --ts 19.5e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
+
+sim:
+	signoff sim signoff/gadres.toml residue --corner tt
+	$(PYTHON) -m measure.residue $(RESIDUE_RUN)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

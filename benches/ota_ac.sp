@@ -1,0 +1,118 @@
+* ota_ac: open-loop differential gain of the OTA in its amplify-phase load
+
+.include design/ota_core.spice
+.include design/ota_boost.spice
+.include design/cmfb.spice
+.include design/bias.spice
+
+.param vdd=1.2
+.csparam vddc={vdd}
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vddota vddota vdd 0
+Vddboost vddboost vdd 0
+Vddbias vddbias vdd 0
+Vcm vcmsource 0 {vdd/2}
+Rcm vcmsource vcm 10
+Ibias 0 ibias 20u
+Ribias ibias 0 1meg
+
+* clocks held in the P2 state
+Vph2 ph2 0 {vdd}
+Vph2b ph2b 0 0
+Vph1 ph1 0 0
+Vph1b ph1b 0 {vdd}
+
+* device under test
+Xbias ibias vbp vbn vx vy vbb vcmi vcmref vddbias 0 bias
+Xota inp inn outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vddota 0 ota_core
+Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vddboost 0 ota_boost
+Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+
+* input drive
+* The servo sets the input difference at DC so that the output difference sits
+* at vtarget. It stays active at AC, so gain is taken as output over v(diff).
+Vtarget target 0 0
+Eservo servo 0 value={v(target) - (v(outp) - v(outn))}
+Rservo servo diff 1meg
+Cac diff acin 1m
+Vac acin 0 dc 0 ac 1
+Einp inpsource 0 value={v(vcmi) + v(diff)/2}
+Einn innsource 0 value={v(vcmi) - v(diff)/2}
+Rinp inpsource inp 50
+Rinn innsource inn 50
+
+* CMC holds at DC what the settled CMFB leaves on it
+Ecmc cmcsource 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}
+Rcmc cmcsource cmc 1e7
+Rrcp xcmfb.rcp cmcsource 1e7
+Rrcn xcmfb.rcn cmcsource 1e7
+
+* amplify-phase load, P side
+Xcfp outp sump cap_cmim w=25.8u l=25.8u
+Xcsp sump vcm cap_cmim w=25.8u l=25.8u
+Xcinp sump 0 cap_cmim w=15.3u l=15.3u
+Rsump sump vcmi 1e9
+Xnextpn outp ph2 nextp 0 sg13_lv_nmos w=15u l=0.4u ng=3
+Xnextpp outp ph2b nextp vdd sg13_lv_pmos w=25u l=0.4u ng=5
+Xnextcp nextp nexttopp cap_cmim w=25.8u l=25.8u
+Xnexttp nexttopp ph2 vnext 0 sg13_lv_nmos w=5u l=0.3u
+* estimated wiring
+Cwirep outp 0 50f
+
+* amplify-phase load, N side
+Xcfn outn sumn cap_cmim w=25.8u l=25.8u
+Xcsn sumn vcm cap_cmim w=25.8u l=25.8u
+Xcinn sumn 0 cap_cmim w=15.3u l=15.3u
+Rsumn sumn vcmi 1e9
+Xnextnn outn ph2 nextn 0 sg13_lv_nmos w=15u l=0.4u ng=3
+Xnextnp outn ph2b nextn vdd sg13_lv_pmos w=25u l=0.4u ng=5
+Xnextcn nextn nexttopn cap_cmim w=25.8u l=25.8u
+Xnexttn nexttopn ph2 vnext 0 sg13_lv_nmos w=5u l=0.3u
+* estimated wiring
+Cwiren outn 0 50f
+
+* next stage's own input common mode
+Vnext vnext 0 {vdd/2 - 0.15}
+
+.control
+set num_threads=1
+save outp outn diff vcm vddota#branch vddboost#branch vddbias#branch
+
+* power and operating point at output CM = VCM
+op
+let power_mw = 1e3 * $&vddc * (-i(vddota))
+let boost_power_mw = 1e3 * $&vddc * (-i(vddboost))
+let bias_power_mw = 1e3 * $&vddc * (-i(vddbias))
+let output_cm_mv = 1e3 * ((v(outp) + v(outn))/2 - v(vcm))
+echo "power_mw = $&power_mw"
+echo "boost_power_mw = $&boost_power_mw"
+echo "bias_power_mw = $&bias_power_mw"
+echo "output_cm_mv = $&output_cm_mv"
+
+* gain at VCM
+ac dec 20 1 10g
+let gain = db((v(outp) - v(outn))/v(diff))
+let gain_db = gain[0]
+meas ac ugf_hz when gain=0 fall=1
+if ugf_hz > 1
+  let ugf_mhz = ugf_hz/1e6
+else
+  let ugf_mhz = 0
+end
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+
+* gain at the swing ends
+alter vtarget dc=-0.4
+ac dec 20 1 10
+let gain_low_db = db((v(outp) - v(outn))/v(diff))[0]
+echo "gain_low_db = $&gain_low_db"
+alter vtarget dc=0.4
+ac dec 20 1 10
+let gain_high_db = db((v(outp) - v(outn))/v(diff))[0]
+echo "gain_high_db = $&gain_high_db"
+.endc
+
+.end

@@ -1,0 +1,119 @@
+gadres residue bench: whole stage from a supply ramp, inputs across full scale
+
+.param fs=20e6 tamp=20e-9
+.param per={1/fs} half={per/2}
+.param vcm={vdd/2}
+.param warm=8 inputs=13
+
+.include design/gadres.spice
+.include benches/nextstage.spice
+
+* supply and references, all from 0 V
+* The first eight cycles are the wake-up time of the CMFB refresh and are not judged.
+VSUP vdd 0 pwl(0 0 20n {vdd})
+VCMS vcms 0 pwl(0 0 20n {vcm})
+VREFPS vrefps 0 pwl(0 0 20n {vcm+0.2})
+VREFNS vrefns 0 pwl(0 0 20n {vcm-0.2})
+RCM vcms vcmpin 10
+RREFP vrefps vrefp 10
+RREFN vrefns vrefn 10
+
+* bias current, 1 Mohm beside the source
+IBIAS vdd ibias 20u
+RBIAS vdd ibias 1meg
+
+* clocks, 0.2 ns edges through 50 ohm
+VP1 p1s 0 pulse(0 {vdd} 0 0.2n 0.2n {half-1.7n} {per})
+VP1E p1es 0 pulse(0 {vdd} 0 0.2n 0.2n {half-2.2n} {per})
+VP2 p2s 0 pulse(0 {vdd} {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
+RP1 p1s p1 50
+RP1E p1es p1e 50
+RP2 p2s p2 50
+
+* input: a new value in every P2, full-scale jumps both ways first
+VDIFF vd 0 pwl(0 0 {(warm-1)*per+half+1n} 0 {(warm-1)*per+half+1.2n} 0.4
++ {(warm+0)*per+half+1n} 0.4 {(warm+0)*per+half+1.2n} -0.4 {(warm+1)*per+half+1n} -0.4
++ {(warm+1)*per+half+1.2n} 0.4 {(warm+2)*per+half+1n} 0.4 {(warm+2)*per+half+1.2n} -0.3
++ {(warm+3)*per+half+1n} -0.3 {(warm+3)*per+half+1.2n} 0.3 {(warm+4)*per+half+1n} 0.3
++ {(warm+4)*per+half+1.2n} -0.15 {(warm+5)*per+half+1n} -0.15 {(warm+5)*per+half+1.2n} 0.15
++ {(warm+6)*per+half+1n} 0.15 {(warm+6)*per+half+1.2n} -0.105 {(warm+7)*per+half+1n} -0.105
++ {(warm+7)*per+half+1.2n} 0.105 {(warm+8)*per+half+1n} 0.105 {(warm+8)*per+half+1.2n} -0.095
++ {(warm+9)*per+half+1n} -0.095 {(warm+9)*per+half+1.2n} 0.095 {(warm+10)*per+half+1n} 0.095
++ {(warm+10)*per+half+1.2n} 0.0 {(warm+11)*per+half+1n} 0.0 {(warm+11)*per+half+1.2n} -0.4)
+BINP vinps 0 v = v(vcms) + v(vd)/2
+BINN vinns 0 v = v(vcms) - v(vd)/2
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+XDUT vinp vinn voutp voutn vrefp vrefn vcmpin ibias p1 p1e p2 dh dl vdd 0 gadres
+
+* next stage: its capacitors arrive holding our previous residue
+VLEV levd 0 pwl(0 0 {(warm+1)*per+1n} 0 {(warm+1)*per+1.2n} 0.4 {(warm+2)*per+1n} 0.4
++ {(warm+2)*per+1.2n} -0.4 {(warm+3)*per+1n} -0.4 {(warm+3)*per+1.2n} 0.4
++ {(warm+4)*per+1n} 0.4 {(warm+4)*per+1.2n} -0.2 {(warm+5)*per+1n} -0.2
++ {(warm+5)*per+1.2n} 0.2 {(warm+6)*per+1n} 0.2 {(warm+6)*per+1.2n} 0.1 {(warm+7)*per+1n} 0.1
++ {(warm+7)*per+1.2n} -0.1 {(warm+8)*per+1n} -0.1 {(warm+8)*per+1.2n} 0.19
++ {(warm+9)*per+1n} 0.19 {(warm+9)*per+1.2n} -0.19 {(warm+11)*per+1n} -0.19
++ {(warm+11)*per+1.2n} 0.19 {(warm+12)*per+1n} 0.19 {(warm+12)*per+1.2n} 0.0)
+BLEVP levp 0 v = v(vcms) + v(levd)/2
+BLEVN levn 0 v = v(vcms) - v(levd)/2
+VCMI2 vcmi2 0 pwl(0 0 20n {0.3*vdd})
+VSAMP samp 0 pulse(0 {vdd} {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
+VSAMPB sampb 0 pulse({vdd} 0 {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
+VHOLD hold 0 pulse(0 {vdd} 0 0.2n 0.2n {half-1.7n} {per})
+VHOLDB holdb 0 pulse({vdd} 0 0 0.2n 0.2n {half-1.7n} {per})
+XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
+
+.csparam perv={per}
+.csparam halfv={half}
+.csparam tampv={tamp}
+.csparam vddv={vdd}
+.csparam fsv={fs}
+.csparam ncyc={warm+inputs}
+.csparam first={warm}
+
+.save v(voutp) v(voutn) v(dh) v(dl) v(vd) v(vrefp) v(vrefn) v(vcmpin) v(ibias) i(vsup) i(vrefps) i(vrefns) i(vcms)
+
+.control
+set num_threads=1
+let tstop = ncyc*perv
+tran 50p $&tstop 0 0.1n uic
+
+* samples for the residue error, written for the post script
+echo "gadres residue samples" > residue_samples.txt
+echo "vdd $&vddv fs $&fsv tamp $&tampv" >> residue_samples.txt
+let k = first
+while k < ncyc
+  let tin = k*perv + 10n
+  let tread = k*perv + halfv + tampv
+  let vin = 1e9
+  let vop = 1e9
+  let von = 1e9
+  let vdh = 1e9
+  let vdl = 1e9
+  let vrp = 1e9
+  let vrn = 1e9
+  meas tran vin find v(vd) at=$&tin
+  meas tran vop find v(voutp) at=$&tread
+  meas tran von find v(voutn) at=$&tread
+  meas tran vdh find v(dh) at=$&tread
+  meas tran vdl find v(dl) at=$&tread
+  meas tran vrp find v(vrefp) at=$&tread
+  meas tran vrn find v(vrefn) at=$&tread
+  let vout = vop - von
+  let vref = vrp - vrn
+  echo "cycle $&k vin $&vin vout $&vout dh $&vdh dl $&vdl vref $&vref" >> residue_samples.txt
+  let k = k + 1
+end
+
+* power from supply, references, VCM and bias, over the measured cycles
+let tfrom = first*perv
+meas tran isup avg i(vsup) from=$&tfrom to=$&tstop
+meas tran irefp avg i(vrefps) from=$&tfrom to=$&tstop
+meas tran irefn avg i(vrefns) from=$&tfrom to=$&tstop
+meas tran icm avg i(vcms) from=$&tfrom to=$&tstop
+meas tran vbias avg v(ibias) from=$&tfrom to=$&tstop
+let pmw = -1e3*(vddv*isup + (vddv/2+0.2)*irefp + (vddv/2-0.2)*irefn + (vddv/2)*icm) + 1e3*20e-6*vbias
+echo "power_mw = $&pmw"
+.endc
+.end

@@ -1,0 +1,64 @@
+* gadres clock buffers, sub-DAC decode, comparator strobe and latch clear
+
+.subckt logic_inv A Y VDD VSS wn=0.5u wp=1u
+* fingers of about 2.5 um on the wide drivers
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={max(1, floor(wn/2.5e-6 + 0.5))}
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={max(1, floor(wp/2.5e-6 + 0.5))}
+.ends logic_inv
+
+* Transmission gate held on. It stands in for one inverter delay in the branch with one stage fewer.
+.subckt logic_pass A Y VDD VSS w=1u
+XMN A VDD Y VSS sg13_lv_nmos w={w} l=0.13u ; width sets the delay it stands in for
+XMP A VSS Y VDD sg13_lv_pmos w={w} l=0.13u ; as XMN
+.ends logic_pass
+
+.subckt logic_nand3 A B C Y VDD VSS
+XMN1 Y A X1 VSS sg13_lv_nmos w=1.5u l=0.13u ; stack of three, sized to drive the first driver stage
+XMN2 X1 B X2 VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
+XMN3 X2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
+XMP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ; one alone pulls high
+XMP2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u ; as XMP1
+XMP3 Y C VDD VDD sg13_lv_pmos w=1u l=0.13u ; as XMP1
+.ends logic_nand3
+
+* Complementary driver. OUT is the inverse of INB through three inverters, OUTB follows INB through a
+* pass gate and two inverters, so both outputs switch at about the same time. Scale 1 drives 1 pF.
+.subckt logic_driver INB OUT OUTB VDD VSS scale=1
+XOUT1 INB OUT1 VDD VSS logic_inv wn={scale*1u} wp={scale*2u} ; light load on INB
+XOUT2 OUT1 OUT2 VDD VSS logic_inv wn={scale*4u} wp={scale*8u} ; fanout of about 4
+XOUT3 OUT2 OUT VDD VSS logic_inv wn={scale*14u} wp={scale*28u} ; edge under 0.3 ns into 1 pF at tt
+XPASS INB BAR0 VDD VSS logic_pass w={scale*1u} ; one inverter delay
+XBAR1 BAR0 BAR1 VDD VSS logic_inv wn={scale*3.5u} wp={scale*7u} ; larger step, one stage fewer
+XBAR2 BAR1 OUTB VDD VSS logic_inv wn={scale*14u} wp={scale*28u} ; as XOUT3
+.ends logic_driver
+
+.subckt logic P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B EH EHB EZ EZB EL ELB STROBE CLEAR VDD VSS
+
+* bench clock inputs
+* small first stages, because the bench drives each clock through 50 Ohm
+XIN1 P1 P1BAR VDD VSS logic_inv wn=1u wp=2u ; about 5 fF on the bench clock
+XIN1E P1E P1EBAR VDD VSS logic_inv wn=1u wp=2u ; as XIN1
+XIN2 P2 P2BAR VDD VSS logic_inv wn=1u wp=2u ; as XIN1
+
+* sampling and amplify phase clocks
+* PH1E is scaled to its load so its delay stays that of PH1, which keeps it 0.5 ns ahead.
+XPH1 P1BAR PH1 PH1B VDD VSS logic_driver scale=1 ; 1 pF
+XPH1E P1EBAR PH1E PH1EB VDD VSS logic_driver scale=0.35 ; 0.3 pF
+XPH2 P2BAR PH2 PH2B VDD VSS logic_driver scale=1 ; 1 pF
+
+* sub-DAC decode
+XP2 P2BAR P2IN VDD VSS logic_inv wn=1u wp=2u ; drives three NAND3 inputs
+XNH P2IN DH DL EHBAR VDD VSS logic_nand3
+XNZ P2IN DL DHB EZBAR VDD VSS logic_nand3
+XNL P2IN DLB DHB ELBAR VDD VSS logic_nand3
+XEH EHBAR EH EHB VDD VSS logic_driver scale=0.5 ; 0.5 pF
+XEZ EZBAR EZ EZB VDD VSS logic_driver scale=0.5 ; 0.5 pF
+XEL ELBAR EL ELB VDD VSS logic_driver scale=0.5 ; 0.5 pF
+
+* comparator strobe and latch clear
+* CLEAR is high while P1E is high. It is one stage shorter than STROBE, so the latches are released
+* before the comparators fire.
+XSTROBE1 P1EBAR STROBE1 VDD VSS logic_inv wn=1u wp=2u ; fanout of about 4 into XSTROBE2
+XSTROBE2 STROBE1 STROBE VDD VSS logic_inv wn=4u wp=8u ; about 40 fF of comparator clock gates
+XCLEAR P1EBAR CLEAR VDD VSS logic_inv wn=1.5u wp=3u ; about 15 fF of latch inputs
+.ends logic

@@ -1,0 +1,1 @@
+"""Sizing of the gadres OTA: settling models, device tables and the sizer."""

@@ -1,0 +1,32 @@
+# Clock buffers and sub-DAC decode
+
+The logic turns the bench clocks P1, P1E and P2 into the complementary phase clocks, decodes the sub-ADC decision into the sub-DAC enables, and makes the comparator strobe and latch clear. Every gate is a small subcircuit on sg13_lv devices.
+
+Each clock enters through one small inverter (1 um / 2 um), because the bench drives it through 50 Ohm. A complementary driver (`logic_driver`) then makes both polarities. The true output goes through three inverters, and the complement goes through an always-on transmission gate and two inverters, so the two switch within about 60 ps of each other at the corners in the table below. Scale 1 of the driver ends in 14 um / 28 um and drives 1 pF. PH1E uses scale 0.35 for its 0.3 pF, which keeps its delay close to that of PH1, and the enables use scale 0.5.
+
+The enables are `EH = PH2·DH·DL`, `EZ = PH2·DL·DHB` and `EL = PH2·DLB·DHB`, each from a NAND3 into a half-size driver. STROBE is high while P1E is low. CLEAR is high while P1E is high, and it is one inverter shorter than STROBE, so the latches are released just before the comparators fire. The decision latches are cleared until this cycle's strobe, so no enable rises before its decision.
+
+| output | load assumed | follows |
+| --- | --- | --- |
+| PH1, PH1B | 1 pF each | P1 |
+| PH1E, PH1EB | 0.3 pF each | P1E |
+| PH2, PH2B | 1 pF each | P2 |
+| EH, EHB, EZ, EZB, EL, ELB | 0.5 pF each | P2 and the decision |
+| STROBE | comparator clocks | inverse of P1E |
+| CLEAR | latch inputs | P1E |
+
+## Results
+
+These are hand runs with the bench clocks through 50 Ohm and 0.2 ns edges and the loads in the table. Edges are 10 to 90 %, the gap is from PH1 falling to PH2 rising at mid-rail, and PH1E lead is from PH1E falling to PH1 falling.
+
+| corner | slowest edge (ns) | PH1 to PH2 gap (ns) | PH1E lead (ns) | PH1/PH1B skew (ps) | power (uW) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.26 | 1.52 | 0.49 | 31 | 191 |
+| ss_cold | 0.36 | 1.52 | 0.48 | 61 | 154 |
+| ff_cold | 0.17 | 1.51 | 0.50 | 13 | 233 |
+
+The delay from a bench clock edge to its buffered edge is about 0.35 ns at tt. With the sub-ADC driven by this logic at tt, inputs of +150, 0, -150 and +80 mV gave EH, EZ, EL and EZ in turn, and no two enables were high together.
+
+## Open points
+
+The power is over the 0.15 mW that was set for the comparators, logic and drivers. About 160 uW of the 191 uW at tt is the charge of the assumed loads (5.6 pF switched once a cycle at 1.2 V and 20 MS/s). The drivers themselves and the sub-ADC take about 40 uW. The figure should be taken again once the sampler's real gate loads are known.
