@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESIDUE_RUN := build/signoff/gadres.sim.residue/spec/residue/tt
 
-.PHONY: all tables size sim test pytest signoff clean
+.PHONY: all tables size sim plots test pytest signoff clean
 
 all: tables size
 
@@ -18,6 +18,9 @@ size:
 sim:
 	signoff sim signoff/gadres.toml residue --corner tt
 	$(PYTHON) -m measure.residue $(RESIDUE_RUN)
+
+plots: sim
+	$(PYTHON) doc/plots.py $(RESIDUE_RUN) --label "make sim: signoff sim signoff/gadres.toml residue --corner tt"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

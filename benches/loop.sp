@@ -71,6 +71,8 @@ Igyn 0 gyngate dc 0 ac 0
 
 * DC paths for floating nodes
 * Top plates rest at VCMI, CMC where the settled CMFB leaves it.
+* 10 Mohm, because leakage at ff_hot (about 0.2 nA) moved CMC by 0.23 V
+* through 1 Gohm. The corners stay below 30 kHz, far under every crossing.
 Rtopp topp vcmi 1e7
 Rtopn topn vcmi 1e7
 Ecmc cmcsource 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}

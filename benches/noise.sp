@@ -52,12 +52,19 @@ VCMI2 vcmi2 0 {0.3*vdd}
 XNEXT outp outn vcmi2 vcm vcm ph2 ph2b ph1 ph1b vdd 0 nextstage
 
 * DC paths for floating nodes: top plates at VCMI, CMC where the settled CMFB leaves it
-RTOPP topp vcmi 1e12
-RTOPN topn vcmi 1e12
+* Each path is a noiseless 1 Mohm behind 1 MH, so the operating point settles and the path
+* is open above about 1 Hz. Plain 1e12 ohm let the operating point fail to a transient one.
 ECMC cmcs 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}
-RCMC cmcs cmc 1e12
-RRCP xcmfb.rcp cmcs 1e12
-RRCN xcmfb.rcn cmcs 1e12
+RTOPP topp dctopp 1meg noisy=0
+LTOPP dctopp vcmi 1meg
+RTOPN topn dctopn 1meg noisy=0
+LTOPN dctopn vcmi 1meg
+RCMC cmc dccmc 1meg noisy=0
+LCMC dccmc cmcs 1meg
+RRCP xcmfb.rcp dcrcp 1meg noisy=0
+LRCP dcrcp cmcs 1meg
+RRCN xcmfb.rcn dcrcn 1meg noisy=0
+LRCN dcrcn cmcs 1meg
 
 * charge on Cs and Cf, as an input voltage
 BCHARGE charge 0 v = v(topp) - (v(xsampler.bsp) + v(xsampler.bfp))/2

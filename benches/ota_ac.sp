@@ -44,6 +44,8 @@ Rinp inpsource inp 50
 Rinn innsource inn 50
 
 * CMC holds at DC what the settled CMFB leaves on it
+* 10 Mohm, because leakage at ff_hot (about 0.2 nA) moved CMC by 0.23 V
+* through 1 Gohm. The corners stay below 30 kHz, far under every crossing.
 Ecmc cmcsource 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}
 Rcmc cmcsource cmc 1e7
 Rrcp xcmfb.rcp cmcsource 1e7

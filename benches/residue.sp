@@ -72,12 +72,17 @@ XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
 .csparam ncyc={warm+inputs}
 .csparam first={warm}
 
-.save v(voutp) v(voutn) v(dh) v(dl) v(vd) v(vrefp) v(vrefn) v(vcmpin) v(ibias) i(vsup) i(vrefps) i(vrefns) i(vcms)
+.save v(voutp) v(voutn) v(p2) v(dh) v(dl) v(vd) v(vrefp) v(vrefn) v(vcmpin) v(ibias) i(vsup) i(vrefps) i(vrefns) i(vcms)
 
 .control
 set num_threads=1
 let tstop = ncyc*perv
 tran 50p $&tstop 0 0.1n uic
+
+* output waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata residue_wave.txt v(voutp) v(voutn) v(p2)
 
 * samples for the residue error, written for the post script
 echo "gadres residue samples" > residue_samples.txt

@@ -1,0 +1,57 @@
+# gadres
+
+gadres is a 1.5-bit, gain-of-two switched-capacitor residue stage (MDAC) on IHP SG13G2. It is the
+first stage of a 10-bit pipelined ADC with a full scale of 0.8 Vppd, and it settles to 0.15% of full
+scale 20 ns into its amplify phase at 20 MS/s. Cs and Cf (1 pF a side each) both track the input with
+bottom-plate sampling. In the amplify phase Cf flips around the OTA and Cs goes to the level that the
+two comparators chose, so the output is 2·Vin − D·Vref with D in {−1, 0, +1}.
+
+The OTA is a PMOS-input folded cascode with both cascodes gain-boosted, a switched-capacitor CMFB and
+a cascode bias generator mirrored from a 20 µA bench current. Its input pair is sized with the revised
+settling model of Aminzadeh, Lotfi and Mafinezhad ("Design of low-power single-stage operational
+amplifiers based on an optimized settling model", Section 4.1), which ends slewing where the
+small-signal slope equals the slew rate. For the first cut that asks for a 304 µA tail where the
+conventional model asks for 344 µA (`make size`).
+
+```
+          VREFP VCM VREFN                               IBIAS
+             |   |   |                                    |
+VINP/VINN -+-> sampler (Cs, Cf, switches) -TOP-> ota_core + ota_boost --+--> VOUTP/VOUTN
+           |        ^ Cs to VREFP/VCM/VREFN    ^ CMC         ^ bias   |    next stage, 1 pF/side
+           |        | Cf to output in P2       |             |        |
+           |        +------------- feedback ---+-------------+--------+
+           |        ^ sub-DAC controls         cmfb (sense always, refresh in P1)
+           +-> subadc (ladder, 2 StrongARM) -DH,DL-> logic (decode, drivers, clock buffers)
+P1 P1E P2 -------------------------------------------> logic
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make sim` | the residue bench at tt, printing the residue table (the main figure) |
+| `make test` | builds the tables, prints the sizer report, runs pytest and `signoff run` on each configuration in signoff/ (the test command, which CI runs) |
+| `make tables` | gm/ID tables of sg13_lv devices at the five corners and the comparator delay table, into build/tables |
+| `make size` | the sizer's report under both settling models |
+| `make plots` | the datasheet plots, from a fresh `make sim` |
+
+The project needs `signoff`, the sign-off command installed on the design machine, and ngspice with
+the IHP SG13G2 kit under `PDK_ROOT`. Python packages are in requirements.txt. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending
+list, signoff/pending, which CI prints.
+
+## Layout of the project
+
+| folder | content |
+|---|---|
+| design/ | one hand-written SPICE subcircuit a file, and the stage top gadres.spice |
+| benches/ | ngspice decks and the bench-only next-stage load |
+| sizing/ | settling models, gm/ID and delay table generators, the sizer |
+| measure/ | the residue measurement behind the residue bench |
+| tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design notes, plots |
+| signoff/ | the locked limits, the configuration and the pending list |
