@@ -24,8 +24,8 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
      - Feedback and sub-DAC gates are sized for 600 Ω at ss_cold, the load is budgeted at 2.5 pF a
        side with switch channels and junctions, and the tail is sized from the revised model for
        that load (307 µA at ss_hot, about 350 µA at tt).
-     - residue bench with the charged next-stage load (``benches/nextstage.spice``); the sizer's
-       report of CL and both tail currents
+     - residue bench with the charged next-stage load; the sizer's report of CL and both tail
+       currents (``make size``)
    * - DR-2
      - The static gain error was budgeted at 70 dB against a 66 dB floor, and at full-scale output
        at 1.08 V the PMOS cascode half keeps only about 0.34 V, where the gain falls near 60 dB.
@@ -78,7 +78,8 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
        1 kΩ each the tracking time constant is 3.1 ns, and a full-scale jump leaves 0.12% of full
        scale. A held or slowly stepped bench input hides it, because the errors of Cs and Cf cancel.
      - blocks residue_error at ss_cold
-     - Input and feedback gates are sized for 600 Ω and the top-plate gate for about 250 Ω at
-       ss_cold, which keeps the whole tracking path under 2.3 ns. The residue bench steps the input
-       in every P2 and reads the first sample after full-scale jumps in both directions.
-     - residue bench, cycles 4 and 5 (+0.4 to −0.4 V and back)
+     - Input and feedback gates are sized for 600 Ω at ss_cold, and the whole tracking path is
+       held to 2.3 ns by a row of the project's own. The residue bench steps the input in every P2
+       and reads the first samples after full-scale jumps in both directions.
+     - tracking bench, row ``tracking_tau`` (1.05 ns at ss_cold); residue bench, the second and
+       third conversions after the wake-up (+0.4 to −0.4 V and back)

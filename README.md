@@ -27,7 +27,21 @@ P1 P1E P2 -------------------------------------------> logic
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/gadres.toml` on the design of commit e3c30b5, all on the schematic
+(the whole stage on transistors). The datasheet (doc/datasheet.md) has every row and its worst corner.
+
+| row | limit | tt | worst of five corners |
+|---|---|---|---|
+| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.032% | 0.124% (ss_hot) |
+| open-loop DC gain | ≥ 66 dB | 83.4 dB | 77.6 dB (ss_hot) |
+| phase margin, amplify-phase loop | ≥ 60° | 90.4° | 88.6° (ff_cold) |
+| input-referred noise at 85 C (estimate from .noise) | ≤ 150 µV rms | 137.8 µV | 142.6 µV |
+| comparator thresholds, mean ± 3σ of 30 runs | ±50 mV | −18.9 to +22.3 mV | tt only |
+| power at 20 MS/s | ≤ 1.5 mW | 1.26 mW | tt only |
+| residue error at 30 MS/s (stretch) | ≤ 0.15% of FS | 0.34%, not met | 1.06% (ss_hot) |
+
+The real-number model, the correction logic with its flow, and the drawn OTA core are not built yet.
+They stand in signoff/pending, with the rows that wait for them.
 
 ## Commands
 
