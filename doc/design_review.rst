@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by reading and by hand
-calculation. A second reading of the plan added two cases (R2-1, R2-2). Each finding below held for
-the plan as it was then; the table gives the change that answers it and the bench or test that
+The architecture was reviewed against the requirements before any circuit was drawn, by reading and by
+hand calculation. A second reading added two cases (R2-1, R2-2). Each finding below held for
+the architecture as it was then; the table gives the change that answers it and the bench or test that
 shows it. Findings are listed by their identifiers, and a finding whose cover is not built yet says so.
 
 .. list-table::

@@ -4,7 +4,6 @@ import argparse
 import shlex
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -146,18 +145,14 @@ def main(argv=None):
         return path, rows
 
     begin = time.monotonic()
-    failures = 0
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {name: pool.submit(job, available[name]) for name in args.corners}
-        for name, future in futures.items():
-            try:
-                path, rows = future.result()
-            except (spice.SpiceError, DelayError) as error:
-                failures += 1
-                print(f"FAILED {name}: {error}", file=sys.stderr)
-                continue
-            wrong = [f"{overdrive:g} mV" for overdrive, _, correct, _ in rows if not correct]
-            print(f"wrote {path}" + (f" (wrong decision at {', '.join(wrong)})" if wrong else ""))
+    jobs = [(available[name],) for name in args.corners]
+    done, failed = spice.run_parallel(job, jobs, args.jobs, (spice.SpiceError, DelayError))
+    for (corner,), error in failed:
+        print(f"FAILED {corner.name}: {error}", file=sys.stderr)
+    for _, (path, rows) in done:
+        wrong = [f"{overdrive:g} mV" for overdrive, _, correct, _ in rows if not correct]
+        print(f"wrote {path}" + (f" (wrong decision at {', '.join(wrong)})" if wrong else ""))
+    failures = len(failed)
     print(f"{len(args.corners) - failures} of {len(args.corners)} delay tables in {time.monotonic() - begin:.1f} s")
     return 1 if failures else 0
 

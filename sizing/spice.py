@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -158,3 +159,19 @@ def run(deck_text, folder, vectors=(), timeout=600):
 
 def tail(log, lines=15):
     return "\n".join(log.splitlines()[-lines:])
+
+
+def run_parallel(work, jobs, workers, errors):
+    """Run work(*job) for every job, one ngspice run a worker.
+
+    Returns (done, failed): (job, result) pairs and (job, error) pairs for the errors listed.
+    """
+    done, failed = [], []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(work, *job) for job in jobs]
+        for job, future in zip(jobs, futures):
+            try:
+                done.append((job, future.result()))
+            except errors as error:
+                failed.append((job, error))
+    return done, failed

@@ -110,8 +110,8 @@ def test_first_cut_at_beta_043():
     assert conventional.tail == pytest.approx(343.5e-6, rel=1e-3)
 
 
-def test_plan_figures_come_from_beta_of_the_capacitors():
-    # The plan's 146 MHz, 307 uA, 166 MHz and 347 uA use beta = Cf/(Cs + Cf + Cp) = 1/2.35
+def test_budget_figures_come_from_beta_of_the_capacitors():
+    # The budget's 146 MHz, 307 uA, 166 MHz and 347 uA use beta = Cf/(Cs + Cf + Cp) = 1/2.35
     # unrounded. Its 307 uA is 2.3 mS times Veff, after gm was rounded.
     _, _, results = settling.size(TS, ERROR, 1 / 2.35, CL, VSWING, GM_ID)
     revised, conventional = results["revised"], results["conventional"]

@@ -24,7 +24,7 @@ Taken from `signoff sim signoff/gadres.toml ota_ac|loop|noise --corner ...`. Pow
 
 The crossings at tt are 72 MHz (differential), 177 MHz (boost X), 211 MHz (boost Y), 142 MHz (CM in P1) and 32 MHz (CM in P2). Every boost crossing is at least 2.1 times the differential crossing at its corner, the closest being X at ss_hot (131 against 60 MHz).
 
-The noise bench runs at 85 C. The second column comes from the same deck with its DC helpers replaced, as explained under open issues.
+The noise bench runs at 85 C. The first rows were taken while its DC helpers were still 1e12 ohm, which let the operating point fail to a transient one. The settled rows use a noiseless 1 Mohm in series with 1 MH for each helper, as the bench now does.
 
 | noise, uV rms | tt | ss_hot | ff_hot |
 |---|---|---|---|
@@ -77,9 +77,8 @@ A further 1.5 times on the X amplifiers bought only 0.2 uV, so it was backed out
 
 ## Open issues
 
-- The boost amplifiers draw 0.23 mW at tt against 0.08 mW in the plan. The stage as a whole is at 1.26 mW, inside the 1.5 mW limit, and the OTA, boost and bias together are at 1.10 mW against 1.05 mW planned.
+- The boost amplifiers draw 0.23 mW at tt against a first budget of 0.08 mW. The stage as a whole is at 1.26 mW, inside the 1.5 mW limit, and the OTA, boost and bias together are at 1.10 mW against 1.05 mW budgeted.
 - amplify_uvrms is 118 uV at tt with a settled operating point, short of the 115 uV aim. input_uvrms is 138 uV at tt and 142 uV at ss_hot, against the 150 uV limit and the 135 uV aim.
-- The noise bench's operating point is not settled. Its 1e12 ohm helpers on the top plates and CMC do not converge, ngspice falls back to a transient operating point, and the top plates and outputs are left off their DC values (at tt the outputs sit at 0.79 V against a 0.6 V VCM). The settled-DC figures above use a copy of the deck in which each helper is a 1 Mohm resistor with noise off (`noisy=0`) in series with 1 MH, which settles the DC point and is open above 1 Hz.
 - The 30 MS/s stretch row reads 0.34% against 0.15% (0.63% for the first cut).
 - The core draws 0.97 mW at ff_hot, 1.32 V. The 0.89 mW budget is stated at 1.2 V, where it draws 0.79 mW.
 - The CMFB refresh in P2, the other order, was not tried.

@@ -26,7 +26,7 @@ Every device is 10 µm wide with VSB = 0, and the gate is swept in 10 mV steps u
 | revised, β = 1/2.35 | 9.19e8 rad/s (146.3 MHz) | 2.30 mS | 306 µA |
 | conventional, β = 1/2.35 | 1.04e9 rad/s (165.5 MHz) | 2.60 mS | 347 µA |
 
-All rows use CL = 2.5 pF, ts = 19.5 ns, ε = 7.3e-4 and gm/ID = 15. The plan's 146 MHz, 307 µA, 166 MHz and 347 µA come from β = Cf/(Cs + Cf + Cin + Cp) = 1/2.35 left unrounded, and its 307 µA is the rounded 2.3 mS times Veff. With β = 0.43 as written, every figure drops by about 1%.
+All rows use CL = 2.5 pF, ts = 19.5 ns, ε = 7.3e-4 and gm/ID = 15. The budget's 146 MHz, 307 µA, 166 MHz and 347 µA come from β = Cf/(Cs + Cf + Cin + Cp) = 1/2.35 left unrounded, and its 307 µA is the rounded 2.3 mS times Veff. With β = 0.43 as written, every figure drops by about 1%.
 
 Veff follows from equation (9) of the paper: the tail current gm·Veff equals 2·ID, so Veff = 2/(gm/ID), which is 133 mV at gm/ID = 15.
 
@@ -34,7 +34,7 @@ Veff follows from equation (9) of the paper: the tail current gm·Veff equals 2�
 
 Equation (27) counts n time constants from the end of slewing, but the linear phase starts with only Veff/β of the step left. The revised response therefore reaches ε·Veff/(β·Vswing) at ts, which is 0.70 ε for the first cut. We keep the paper's equation, so the revised figure holds about 0.35 time constants of margin.
 
-The input pair's gate capacitance is large at gm/ID = 15. At ss_hot and |VDS| = 0.3 V, one PMOS input device has Cgg of about 0.95 pF at L = 0.5 µm, 0.40 pF at 0.3 µm and 0.09 pF at 0.13 µm. The plan's β = 0.43 assumes Cin + Cp ≤ 0.35 pF, so the input pair must stay near minimum length, or β must be recomputed with the real Cin.
+The input pair's gate capacitance is large at gm/ID = 15. At ss_hot and |VDS| = 0.3 V, one PMOS input device has Cgg of about 0.95 pF at L = 0.5 µm, 0.40 pF at 0.3 µm and 0.09 pF at 0.13 µm. The budget's β = 0.43 assumes Cin + Cp ≤ 0.35 pF, so the input pair must stay near minimum length, or β must be recomputed with the real Cin.
 
 The split of the 0.9 pF beside the next stage and Cf (CMFB sense 0.2 pF, switches 0.35 pF, OTA drains 0.2 pF, wiring 0.15 pF) is a first-cut allocation. Replace it with the extracted figures when the blocks are drawn.
 
