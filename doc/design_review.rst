@@ -81,5 +81,5 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
      - Input and feedback gates are sized for 600 Ω at ss_cold, and the whole tracking path is
        held to 2.3 ns by a row of the project's own. The residue bench steps the input in every P2
        and reads the first samples after full-scale jumps in both directions.
-     - tracking bench, row ``tracking_tau`` (1.05 ns at ss_cold); residue bench, the second and
+     - tracking bench, row ``tracking_tau`` (1.36 ns at ss_hot, the worst corner); residue bench, the second and
        third conversions after the wake-up (+0.4 to −0.4 V and back)

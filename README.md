@@ -27,7 +27,7 @@ P1 P1E P2 -------------------------------------------> logic
 
 ## Results
 
-Figures from `signoff run signoff/gadres.toml` on the design of commit e3c30b5, all on the schematic
+Figures from `signoff run signoff/gadres.toml` in `.ci/run` on a clean clone of commit 930a5b0, all on the schematic
 (the whole stage on transistors). The datasheet has every row and its worst corner.
 
 | row | limit | tt | worst of five corners |

@@ -60,16 +60,16 @@ previous residue, references and VCM through 10 Ω, input through 50 Ω. Corners
 | +Vref/4 threshold error, mean ± 3σ of 30 runs (comparator_high) | ±50 mV | −18.2 to +22.3 mV | tt only | schematic |
 | −Vref/4 threshold error, mean ± 3σ of 30 runs (comparator_low) | ±50 mV | −18.9 to +16.3 mV | tt only | schematic |
 | power at 20 MS/s (power) | ≤ 1.5 mW | 1.26 mW | tt only | schematic |
-| tracking time constant, own row (tracking_tau) | ≤ 2.3 ns | 0.99 ns | 1.05 ns (ss_cold) | schematic |
+| tracking time constant, own row (tracking_tau) | ≤ 2.3 ns | 0.99 ns | 1.36 ns (ss_hot) | schematic |
 | reference drop in 10 Ω, at the residue read | budget 0.005% | 0.004% | | schematic |
 | residue error at 30 MS/s, read at 13.3 ns (settling_30msps, stretch) | ≤ 0.15% of FS | 0.34% | 1.06% (ss_hot), met only at ff_cold (0.086%) | schematic |
 | model against transistors (model_agreement) | ≤ 0.05% of FS | not built | | model |
 | 10-bit pipeline SNDR on the model (pipeline_sndr, stretch) | ≥ 58 dB | not built | | model |
 
-The figures come from `signoff run signoff/gadres.toml` on the design of commit e3c30b5 (SIGNOFF OPEN,
-every failure on the pending list), except the tracking rows, which come from `signoff sim
-signoff/gadres.toml tracking` at tt and ss_cold on the same design, and the gain at VCM ± 0.2 V,
-which is the ota_ac bench's own figure from the same runs. The logic rows (logic_bench, logic_reset,
+The figures come from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of commit
+930a5b0 (SIGNOFF OPEN, every failure on the pending list). The gain at VCM ± 0.2 V is the ota_ac bench's
+own figure (gain_low_db, gain_high_db) from `signoff sim signoff/gadres.toml ota_ac` on the same
+design. The logic rows (logic_bench, logic_reset,
 logic_setup_slack, logic_hold_slack, logic_route) wait for the correction RTL and are pending.
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
@@ -90,9 +90,11 @@ binary search of the input on the sub-ADC alone.
 | OTA core | 0.79 |
 | boost amplifiers | 0.23 |
 | bias | 0.07 |
-| logic and clock drivers, with the sampler's gates | about 0.19 |
+| logic, clock drivers and sub-ADC | about 0.19 |
 
-The block figures come from the OTA and logic benches at tt. The boost amplifiers draw about three
+The whole-stage figure comes from the residue bench. The OTA, boost and bias figures come from the
+ota_ac bench at tt. The logic figure comes from runs outside the benches, with estimated gate loads
+in place of the sampler's real gates, and is an estimate. The boost amplifiers draw about three
 times their first budget, because the NMOS-cascode boost amplifiers dominated the amplify-phase noise
 until their tails were raised from 5 to 28 µA.
 
