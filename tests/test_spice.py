@@ -1,23 +1,50 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from sizing import corners, spice, tables
 
-CASES = Path(__file__).parent / "cases"
 
 
-def test_raw_file_is_read_with_plain_names():
-    data = spice.parse_raw(CASES / "dc_sweep.raw")
+# two-point DC sweep in ngspice's ASCII raw format
+DC_SWEEP_RAW = """Title: * two-point sweep
+Date: Thu Jan  1 00:00:00  1970
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\t@n.xn0_0.nsg13_lv_nmos[gm]\tadmittance
+\t2\ti(@n.xn0_0.nsg13_lv_nmos[ids])\tcurrent
+Values:
+ 0\t1.000000000000000e-01
+\t2.000000000000000e-06
+\t1.000000000000000e-07
+
+ 1\t2.000000000000000e-01
+\t4.000000000000000e-05
+\t3.000000000000000e-06
+
+"""
+
+
+def write_raw(folder, text):
+    path = folder / "sweep.raw"
+    path.write_text(text)
+    return path
+
+
+def test_raw_file_is_read_with_plain_names(tmp_path):
+    data = spice.parse_raw(write_raw(tmp_path, DC_SWEEP_RAW))
     assert sorted(data) == ["@n.xn0_0.nsg13_lv_nmos[gm]", "@n.xn0_0.nsg13_lv_nmos[ids]", "v(v-sweep)"]
     assert data["v(v-sweep)"] == pytest.approx([0.1, 0.2])
     assert data["@n.xn0_0.nsg13_lv_nmos[ids]"] == pytest.approx([1e-7, 3e-6])
 
 
-def test_truncated_raw_file_fails():
+def test_truncated_raw_file_fails(tmp_path):
+    truncated = DC_SWEEP_RAW[:DC_SWEEP_RAW.rindex("\t3.0")]
     with pytest.raises(spice.SpiceError, match="values"):
-        spice.parse_raw(CASES / "dc_sweep_truncated.raw")
+        spice.parse_raw(write_raw(tmp_path, truncated))
 
 
 def test_missing_raw_file_fails(tmp_path):
