@@ -54,17 +54,16 @@ XNEXT outp outn vcmi2 vcm vcm ph2 ph2b ph1 ph1b vdd 0 nextstage
 * DC paths for floating nodes: top plates at VCMI, CMC where the settled CMFB leaves it
 * Each path is a noiseless 1 Mohm behind 1 MH, so the operating point settles and the path
 * is open above about 1 Hz. Plain 1e12 ohm let the operating point fail to a transient one.
+.subckt dcpath node level
+R1 node middle 1meg noisy=0
+L1 middle level 1meg
+.ends dcpath
 ECMC cmcs 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}
-RTOPP topp dctopp 1meg noisy=0
-LTOPP dctopp vcmi 1meg
-RTOPN topn dctopn 1meg noisy=0
-LTOPN dctopn vcmi 1meg
-RCMC cmc dccmc 1meg noisy=0
-LCMC dccmc cmcs 1meg
-RRCP xcmfb.rcp dcrcp 1meg noisy=0
-LRCP dcrcp cmcs 1meg
-RRCN xcmfb.rcn dcrcn 1meg noisy=0
-LRCN dcrcn cmcs 1meg
+XDCTOPP topp vcmi dcpath
+XDCTOPN topn vcmi dcpath
+XDCCMC cmc cmcs dcpath
+XDCRCP xcmfb.rcp cmcs dcpath
+XDCRCN xcmfb.rcn cmcs dcpath
 
 * charge on Cs and Cf, as an input voltage
 BCHARGE charge 0 v = v(topp) - (v(xsampler.bsp) + v(xsampler.bfp))/2

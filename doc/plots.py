@@ -26,8 +26,7 @@ def ideal_residue(vin):
     return 2 * vin - code * residue.VREF
 
 
-def plot_transfer(run, out, label):
-    header, samples = residue.read_samples(run / residue.SAMPLE_FILE)
+def plot_transfer(header, samples, out, label):
     rows = residue.residue_errors(samples, header["vdd"])
     vin = np.linspace(-0.4, 0.4, 801)
 
@@ -51,8 +50,7 @@ def plot_transfer(run, out, label):
     plt.close(figure)
 
 
-def plot_settling(run, out, label):
-    header, samples = residue.read_samples(run / residue.SAMPLE_FILE)
+def plot_settling(run, header, samples, out, label):
     data = np.loadtxt(run / "residue_wave.txt", skiprows=1)
     time, vout = data[:, 0], data[:, 1] - data[:, 2]
     period = 1 / header["fs"]
@@ -112,8 +110,10 @@ def main():
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_transfer(arguments.run, arguments.out / "residue_transfer.png", arguments.label)
-        plot_settling(arguments.run, arguments.out / "residue_settling.png", arguments.label)
+        header, samples = residue.read_samples(arguments.run / residue.SAMPLE_FILE)
+        plot_transfer(header, samples, arguments.out / "residue_transfer.png", arguments.label)
+        plot_settling(arguments.run, header, samples, arguments.out / "residue_settling.png",
+                      arguments.label)
     except (residue.SampleError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

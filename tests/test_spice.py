@@ -4,7 +4,6 @@ import pytest
 from sizing import corners, spice, tables
 
 
-
 # two-point DC sweep in ngspice's ASCII raw format
 DC_SWEEP_RAW = """Title: * two-point sweep
 Date: Thu Jan  1 00:00:00  1970
