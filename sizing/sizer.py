@@ -7,6 +7,8 @@ from dataclasses import dataclass, fields
 
 from sizing import corners, settling, tables
 
+DEFAULT_TABLES = "build/tables"
+
 
 @dataclass(frozen=True)
 class Load:
@@ -73,11 +75,11 @@ def parser():
     device = parser.add_argument_group("input device")
     device.add_argument("--gm-id", type=float, help="gm/ID of the input pair, S/A")
     device.add_argument("--id-w", type=float, help="current density, A/m (uA/um), read gm/ID from --tables")
-    device.add_argument("--tables", help="folder of gm/ID tables from sizing.tables")
+    device.add_argument("--tables", help=f"folder of gm/ID tables from sizing.tables (default {DEFAULT_TABLES})")
     device.add_argument("--corner", default="ss_hot", help="corner of the tables and of VDD")
     device.add_argument("--device", default="pmos", choices=sorted(tables.DEVICES))
-    device.add_argument("--l", type=float, help="input device length, um (with --tables)")
-    device.add_argument("--vds", type=float, default=0.3, help="input device |VDS|, V (with --tables)")
+    device.add_argument("--l", type=float, help="input device length, um, for the table lookups")
+    device.add_argument("--vds", type=float, default=0.3, help="input device |VDS|, V, with --l")
     device.add_argument("--vdd", type=float, help="supply for the power figure (default: the corner's)")
     return parser
 
@@ -103,25 +105,33 @@ def main(argv=None):
         cli.error(str(error))
     vdd = args.vdd or corner.vdd
 
-    table = None
-    if args.tables:
-        if args.l is None:
-            cli.error("--tables needs --l")
-        if (args.gm_id is None) == (args.id_w is None):
-            cli.error("--tables needs exactly one of --gm-id and --id-w")
-        try:
-            table = tables.load(args.tables, args.device, corner.name)
-            gm_id = args.gm_id or table.lookup(args.l, args.vds, "gm_id", "id_w", args.id_w)
+    if (args.gm_id is None) == (args.id_w is None):
+        if args.gm_id is None:
+            cli.error("missing parameter: --gm-id (or --tables with --l and --id-w)")
+        cli.error("give exactly one of --gm-id and --id-w")
+    if args.id_w is not None and args.l is None:
+        cli.error("--id-w needs --l")
+
+    # Every gm/ID is checked against the tables, because the settling models take any number
+    # and a value past the device's weak-inversion peak gives a tail that no device can give.
+    folder = args.tables or DEFAULT_TABLES
+    try:
+        table = tables.load(folder, args.device, corner.name)
+        if args.id_w is not None:
+            gm_id = table.lookup(args.l, args.vds, "gm_id", "id_w", args.id_w)
+        else:
+            gm_id = args.gm_id
+        low, high = table.gm_id_range(args.l, args.vds if args.l is not None else None)
+        if not low <= gm_id <= high:
+            where = f"L = {args.l:g} um, |VDS| = {args.vds:g} V" if args.l is not None else "any L and VDS"
+            cli.error(f"--gm-id {gm_id:g} S/A is outside the tables: {args.device} at {corner.name}"
+                      f" reaches {low:.3g} to {high:.3g} S/A ({where}, {table.path})")
+        if args.l is not None:
             density = args.id_w or table.lookup(args.l, args.vds, "id_w", "gm_id", gm_id)
             ft = table.lookup(args.l, args.vds, "ft", "gm_id", gm_id)
-        except tables.TableError as error:
-            cli.error(str(error))
-    elif args.id_w is not None:
-        cli.error("--id-w needs --tables")
-    elif args.gm_id is None:
-        cli.error("missing parameter: --gm-id (or --tables with --l and --id-w)")
-    else:
-        gm_id = args.gm_id
+    except tables.TableError as error:
+        hint = "" if args.tables else " (run make tables, or give --tables)"
+        cli.error(f"{error}{hint}")
 
     load = Load(**{field.name: getattr(args, field.name) for field in fields(Load)})
     beta = args.beta or load.beta()
@@ -143,7 +153,7 @@ def main(argv=None):
     lines.append(f"  beta {beta:.4f}" + ("  (given)" if args.beta else f"  (Cf/(Cs+Cf+Cp))"))
     lines.append(f"  n = ln(1/e_SS) {n:.3f}, step {args.vswing:.3f} V, Veff/beta {veff / beta:.3f} V")
     lines.append(f"  gm/ID {gm_id:.2f} S/A, Veff = 2/(gm/ID) {veff * 1e3:.1f} mV")
-    if table:
+    if args.l is not None:
         lines.append(f"  {table.cell} L {args.l:g} um, |VDS| {args.vds:g} V at {corner.name}:"
                      f" ID/W {density:.3f} uA/um, fT {ft / 1e9:.2f} GHz")
     lines.append("")
@@ -159,7 +169,7 @@ def main(argv=None):
     revised, conventional = results["revised"], results["conventional"]
     lines.append(f"  difference {conventional.gbw - revised.gbw:.4e} rad/s, 1/(beta ts) {1 / (beta * args.ts):.4e} rad/s")
     lines.append(f"  revised tail is {1 - revised.tail / conventional.tail:.1%} below the conventional one")
-    if table:
+    if args.l is not None:
         for result in results.values():
             width = result.tail / 2 / density
             gate = result.gm / (2 * math.pi * ft)

@@ -263,6 +263,20 @@ class Table:
         return float(np.exp(np.interp(np.log(value), np.log(x), np.log(y))))
 
 
+    def gm_id_range(self, length_um=None, vds=None):
+        """Lowest and highest gm/ID on the branches above the peak, of one curve or of all."""
+        if length_um is None:
+            keys = sorted(set(zip(self.data["l_um"], self.data["vds"])))
+        else:
+            keys = [(length_um, vds)]
+        low, high = math.inf, -math.inf
+        for length, drain in keys:
+            curve = self.curve(length, drain)
+            branch = curve["gm_id"][int(np.argmax(curve["gm_id"])):]
+            low, high = min(low, branch.min()), max(high, branch.max())
+        return float(low), float(high)
+
+
 def load(folder, device, corner_name):
     return Table(table_path(folder, device, corner_name))
 

@@ -10,6 +10,13 @@ FIRST_CUT = ["--ts", "19.5e-9", "--error", "7.3e-4", "--beta", "0.43", "--cl", "
              "--vswing", "0.44", "--gm-id", "15"]
 
 
+@pytest.fixture
+def first_cut(tmp_path):
+    """The first-cut arguments, with a square-law table that reaches gm/ID 2.25 to 100."""
+    synthetic_table(tables.table_path(tmp_path, "pmos", "ss_hot"), corners.pick("ss_hot"))
+    return FIRST_CUT + ["--tables", str(tmp_path)]
+
+
 def row(text, model):
     match = re.search(rf"^\s+{model}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.MULTILINE)
     assert match, f"no {model} row"
@@ -17,8 +24,8 @@ def row(text, model):
     return gbw, mhz, gm, tail
 
 
-def test_first_cut_report(capsys):
-    assert sizer.main(FIRST_CUT) == 0
+def test_first_cut_report(first_cut, capsys):
+    assert sizer.main(first_cut) == 0
     text = capsys.readouterr().out
     assert row(text, "revised") == pytest.approx((9.113e8, 145.0, 2.278, 303.8), rel=1e-3)
     assert row(text, "conventional") == pytest.approx((1.031e9, 164.0, 2.576, 343.5), rel=1e-3)
@@ -26,8 +33,8 @@ def test_first_cut_report(capsys):
     assert "2.500 pF  (given)" in text
 
 
-def test_load_is_built_from_its_parts(capsys):
-    arguments = FIRST_CUT[:4] + FIRST_CUT[8:]
+def test_load_is_built_from_its_parts(first_cut, capsys):
+    arguments = first_cut[:4] + first_cut[8:]
     assert sizer.main(arguments) == 0
     text = capsys.readouterr().out
     load = sizer.Load()
@@ -40,8 +47,8 @@ def test_load_is_built_from_its_parts(capsys):
 
 
 @pytest.mark.parametrize("drop", ["--ts", "--error", "--vswing"])
-def test_missing_parameter_exits_non_zero(drop, capsys):
-    arguments = list(FIRST_CUT)
+def test_missing_parameter_exits_non_zero(drop, first_cut, capsys):
+    arguments = list(first_cut)
     index = arguments.index(drop)
     del arguments[index:index + 2]
     with pytest.raises(SystemExit) as stop:
@@ -50,9 +57,9 @@ def test_missing_parameter_exits_non_zero(drop, capsys):
     assert drop in capsys.readouterr().err
 
 
-def test_missing_gm_id_exits_non_zero(capsys):
+def test_missing_gm_id_exits_non_zero(first_cut, capsys):
     with pytest.raises(SystemExit) as stop:
-        sizer.main(FIRST_CUT[:-2])
+        sizer.main(first_cut[:-4] + first_cut[-2:])
     assert stop.value.code != 0
     assert "--gm-id" in capsys.readouterr().err
 
@@ -67,9 +74,9 @@ def test_non_positive_parameter_exits_non_zero(option, value, capsys):
     assert f"{option} must be positive" in capsys.readouterr().err
 
 
-def test_gain_that_eats_the_error_budget_exits_non_zero(capsys):
+def test_gain_that_eats_the_error_budget_exits_non_zero(first_cut, capsys):
     with pytest.raises(SystemExit) as stop:
-        sizer.main(FIRST_CUT + ["--a0-db", "66"])
+        sizer.main(first_cut + ["--a0-db", "66"])
     assert stop.value.code != 0
     assert "uses up" in capsys.readouterr().err
 
@@ -93,3 +100,32 @@ def test_garbled_table_exits_non_zero(tmp_path, capsys):
         sizer.main(FIRST_CUT + ["--tables", str(tmp_path), "--l", "0.5"])
     assert stop.value.code != 0
     assert "not a number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("gm_id", ["40", "2"])
+def test_gm_id_beyond_the_tables_exits_non_zero(gm_id, tmp_path, capsys):
+    # square law from 0.06 V of overdrive up: gm/ID runs from 33.3 down to 2.25 S/A
+    synthetic_table(tables.table_path(tmp_path, "pmos", "ss_hot"), corners.pick("ss_hot"), first_vgs=0.36)
+    arguments = FIRST_CUT[:-1] + [gm_id, "--tables", str(tmp_path)]
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(arguments)
+    assert stop.value.code != 0
+    error = capsys.readouterr().err
+    assert f"--gm-id {gm_id} S/A is outside the tables" in error
+    assert "2.25 to 33.3 S/A" in error
+
+
+@pytest.mark.parametrize("gm_id", ["33", "2.3"])
+def test_gm_id_inside_the_tables_is_taken(gm_id, tmp_path, capsys):
+    synthetic_table(tables.table_path(tmp_path, "pmos", "ss_hot"), corners.pick("ss_hot"), first_vgs=0.36)
+    assert sizer.main(FIRST_CUT[:-1] + [gm_id, "--tables", str(tmp_path)]) == 0
+    assert f"gm/ID {float(gm_id):.2f} S/A" in capsys.readouterr().out
+
+
+def test_gm_id_without_tables_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(FIRST_CUT)
+    assert stop.value.code != 0
+    error = capsys.readouterr().err
+    assert "table not found" in error and "make tables" in error

@@ -17,9 +17,9 @@ def square_law(vgs, vt=0.3, k=200e-6, squares=20):
     return ids, gm
 
 
-def synthetic_table(path, corner, length=0.5, vds=0.3, vt=0.3, k=200e-6):
+def synthetic_table(path, corner, length=0.5, vds=0.3, vt=0.3, k=200e-6, first_vgs=0.32):
     """A square-law device written in the generator's format."""
-    vgs = np.arange(0.32, 1.2, 0.01)
+    vgs = np.arange(first_vgs, 1.2, 0.01)
     squares = tables.WIDTH_UM / length
     ids, gm = square_law(vgs, vt, k, squares)
     gds = ids / 5.0
