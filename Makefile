@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESIDUE_RUN := build/signoff/gadres.sim.residue/spec/residue/tt
 
-.PHONY: all tables size sim plots test pytest signoff clean
+.PHONY: all tables size sim plots test pytest signoff clean layout layout-rules layout-png
 
 all: tables size
 
@@ -21,6 +21,15 @@ sim:
 
 plots: sim
 	$(PYTHON) doc/plots.py $(RESIDUE_RUN) --label "make sim: signoff sim signoff/gadres.toml residue --corner tt"
+
+layout:
+	$(PYTHON) layout/ota_core.py --out build/layout/ota_core.gds
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/layout/ota_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/layout/ota_core.gds --out doc/img/ota_core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
