@@ -70,11 +70,17 @@ Vgyn gyngate gyn dc 0 ac 0
 Igyn 0 gyngate dc 0 ac 0
 
 * DC paths for floating nodes
-* Top plates rest at VCMI, CMC where the settled CMFB leaves it.
+* Each top plate goes to the level where the charge left by P1 puts it, so the
+* loop stays closed at DC and an OTA offset cannot rail the outputs. With Cs = Cf
+* and both bottom plates at VIN = VCM in P1, the charge balance reads
+* VTOP = VCMI - VCM + (VBS + VBF)/2, which is VCMI again in P1.
+* CMC goes where the settled CMFB leaves it.
 * 10 Mohm, because leakage at ff_hot (about 0.2 nA) moved CMC by 0.23 V
 * through 1 Gohm. The corners stay below 30 kHz, far under every crossing.
-Rtopp topp vcmi 1e7
-Rtopn topn vcmi 1e7
+Etopp topplevel 0 value={v(vcmi) - v(vcm) + (v(xsampler.bsp) + v(xsampler.bfp))/2}
+Etopn topnlevel 0 value={v(vcmi) - v(vcm) + (v(xsampler.bsn) + v(xsampler.bfn))/2}
+Rtopp topp topplevel 1e7
+Rtopn topn topnlevel 1e7
 Ecmc cmcsource 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}
 Rcmc cmcsource cmc 1e7
 Rrcp xcmfb.rcp cmcsource 1e7

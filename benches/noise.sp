@@ -51,16 +51,21 @@ XCMFB outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
 VCMI2 vcmi2 0 {0.3*vdd}
 XNEXT outp outn vcmi2 vcm vcm ph2 ph2b ph1 ph1b vdd 0 nextstage
 
-* DC paths for floating nodes: top plates at VCMI, CMC where the settled CMFB leaves it
+* DC paths for floating nodes
+* Each top plate goes to the level where the charge left by P1 puts it,
+* VCMI - VCM + (VBS + VBF)/2 with Cs = Cf, so the amplifier stays in closed loop at DC and
+* an offset cannot rail the outputs. CMC goes where the settled CMFB leaves it.
 * Each path is a noiseless 1 Mohm behind 1 MH, so the operating point settles and the path
 * is open above about 1 Hz. Plain 1e12 ohm let the operating point fail to a transient one.
 .subckt dcpath node level
 R1 node middle 1meg noisy=0
 L1 middle level 1meg
 .ends dcpath
+ETOPP toppl 0 value={v(vcmi) - v(vcm) + (v(xsampler.bsp) + v(xsampler.bfp))/2}
+ETOPN topnl 0 value={v(vcmi) - v(vcm) + (v(xsampler.bsn) + v(xsampler.bfn))/2}
 ECMC cmcs 0 value={v(vcmref) + (v(outp) + v(outn))/2 - v(vcm)}
-XDCTOPP topp vcmi dcpath
-XDCTOPN topn vcmi dcpath
+XDCTOPP topp toppl dcpath
+XDCTOPN topn topnl dcpath
 XDCCMC cmc cmcs dcpath
 XDCRCP xcmfb.rcp cmcs dcpath
 XDCRCN xcmfb.rcn cmcs dcpath

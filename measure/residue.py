@@ -84,13 +84,39 @@ def residue_errors(samples, vdd):
     return rows
 
 
+def offset_and_gain(rows):
+    """Least-squares line through the errors: error = gain_error * ideal + offset."""
+    ideals = [row[2] for row in rows]
+    errors = [row[3] for row in rows]
+    count = len(rows)
+    mean_ideal = sum(ideals) / count
+    mean_error = sum(errors) / count
+    spread = sum((ideal - mean_ideal) ** 2 for ideal in ideals)
+    # With fewer than two distinct residues offset and gain cannot be told apart.
+    if spread < (1e-3 * FULL_SCALE) ** 2:
+        raise SampleError("the residues do not spread enough to separate offset and gain error")
+    gain_error = sum((ideal - mean_ideal) * (error - mean_error)
+                     for ideal, error in zip(ideals, errors)) / spread
+    offset = mean_error - gain_error * mean_ideal
+    return offset, gain_error
+
+
 def figures(samples, vdd):
     if not samples:
         raise SampleError("no samples")
     rows = residue_errors(samples, vdd)
     worst = max(row[4] for row in rows)
     drop = max(100 * abs(sample.vref - VREF) / FULL_SCALE for sample in samples)
-    return {"error_pct_fs": worst, "ref_drop_pct": drop}, rows
+    offset, gain_error = offset_and_gain(rows)
+    worst_no_offset = max(100 * abs(row[3] - offset) / FULL_SCALE for row in rows)
+    results = {
+        "error_pct_fs": worst,
+        "ref_drop_pct": drop,
+        "offset_mv": 1e3 * offset,
+        "gain_error_pct": 100 * gain_error,
+        "error_no_offset_pct_fs": worst_no_offset,
+    }
+    return results, rows
 
 
 def main(argv=None):
