@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESIDUE_RUN := build/signoff/gadres.sim.residue/spec/residue/tt
 
-.PHONY: all tables size sim plots test pytest signoff clean layout layout-rules layout-png
+.PHONY: all tables size sim plots test pytest signoff clean layout layout-rules layout-png crossings
 
 all: tables size
 
@@ -15,7 +15,7 @@ tables:
 size:
 	$(PYTHON) -m sizing.sizer --ts 19.5e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
 
-sim:
+sim: layout
 	signoff sim signoff/gadres.toml residue --corner tt
 	$(PYTHON) -m measure.residue $(RESIDUE_RUN)
 
@@ -31,6 +31,14 @@ layout-rules: layout
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/ota_core.gds --out doc/img/ota_core_layout.png
 
+# the specification's range crossings, outside CI (doc/notes/crossings.md)
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_passives_fast ff_cold_passives_slow
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml ota_ac loop tracking comparator threshold residue \
+	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -40,7 +48,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: all pytest signoff
+test: all layout layout-rules pytest signoff
 
 clean:
 	rm -rf build

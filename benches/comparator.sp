@@ -16,9 +16,10 @@ RINP inp_source vinp 50
 VINN inn_source 0 pulse({vdd/2} {vdd/2} 2n 0.2n 0.2n 1 2)
 RINN inn_source vinn 50
 
-* strobe and clear at 20 MS/s
-* STROBE rises and CLEAR falls at 23 ns, where P1E falls.
-VSTROBE strobe_source 0 pulse(0 {vdd} 23n 0.2n 0.2n 26.8n 50n)
+* strobe and clear at 20 MS/s, as the logic makes them
+* STROBE rises and CLEAR falls at 23 ns, where P1E falls. STROBE falls again at 25 ns, where P2
+* rises, so a comparator must decide within that window.
+VSTROBE strobe_source 0 pulse(0 {vdd} 23n 0.2n 0.2n 1.8n 50n)
 RSTROBE strobe_source strobe 50
 VCLEAR clear_source 0 pulse({vdd} 0 23n 0.2n 0.2n 26.8n 50n)
 RCLEAR clear_source clear 50

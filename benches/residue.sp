@@ -68,11 +68,13 @@ XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
 .csparam halfv={half}
 .csparam tampv={tamp}
 .csparam vddv={vdd}
+.csparam halfvdd={vdd/2}
 .csparam fsv={fs}
 .csparam ncyc={warm+inputs}
 .csparam first={warm}
 
 .save v(voutp) v(voutn) v(p2) v(dh) v(dl) v(vd) v(vrefp) v(vrefn) v(vcmpin) v(ibias) i(vsup) i(vrefps) i(vrefns) i(vcms)
+.save v(xdut.ph1e) v(xdut.strobe)
 
 .control
 set num_threads=1
@@ -109,6 +111,21 @@ while k < ncyc
   let vref = vrp - vrn
   echo "cycle $&k vin $&vin vout $&vout dh $&vdh dl $&vdl vref $&vref" >> residue_samples.txt
   let k = k + 1
+end
+
+* strobe against the top-plate opening
+* The comparators must fire after PH1E has opened the top-plate switches, or their kickback on
+* the input is sampled onto Cs and Cf.
+let tedge = first*perv + 15n
+let tsample = -1
+let tstrobe = -1
+meas tran tsample when v(xdut.ph1e)=$&halfvdd fall=1 td=$&tedge
+meas tran tstrobe when v(xdut.strobe)=$&halfvdd rise=1 td=$&tedge
+if tsample > tedge
+  if tstrobe > tedge
+    let strobe_lag_ps = 1e12*(tstrobe - tsample)
+    echo "strobe_lag_ps = $&strobe_lag_ps"
+  end
 end
 
 * power from supply, references, VCM and bias, over the measured cycles

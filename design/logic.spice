@@ -12,6 +12,13 @@ XMN A VDD Y VSS sg13_lv_nmos w={w} l=0.13u ; width sets the delay it stands in f
 XMP A VSS Y VDD sg13_lv_pmos w={w} l=0.13u ; as XMN
 .ends logic_pass
 
+.subckt logic_nand2 A B Y VDD VSS
+XMN1 Y A X1 VSS sg13_lv_nmos w=2u l=0.13u ; stack of two, fanout of about 4 into the strobe inverter
+XMN2 X1 B VSS VSS sg13_lv_nmos w=2u l=0.13u ; as XMN1
+XMP1 Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ; one alone pulls high
+XMP2 Y B VDD VDD sg13_lv_pmos w=2u l=0.13u ; as XMP1
+.ends logic_nand2
+
 .subckt logic_nand3 A B C Y VDD VSS
 XMN1 Y A X1 VSS sg13_lv_nmos w=1.5u l=0.13u ; stack of three, sized to drive the first driver stage
 XMN2 X1 B X2 VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
@@ -56,9 +63,31 @@ XEZ EZBAR EZ EZB VDD VSS logic_driver scale=0.5 ; 0.5 pF
 XEL ELBAR EL ELB VDD VSS logic_driver scale=0.5 ; 0.5 pF
 
 * comparator strobe and latch clear
-* CLEAR is high while P1E is high. It is one stage shorter than STROBE, so the latches are released
+* STROBE is high only from the fall of P1E to the rise of P2, about 2 ns. The decision latches hold
+* the result, and a short evaluation keeps the channel charge of the comparator pairs off the
+* high-ohmic taps for most of the cycle (the taps would otherwise be pumped about 14 mV up).
+* STROBE starts from PH1EB, the buffered complement of PH1E, so the comparators fire only once the
+* top-plate switches are open. Taken from P1EBAR it led PH1E by 80 to 130 ps, and part of the
+* kickback on the input was sampled onto Cs and Cf.
+* CLEAR is high while P1E is high. It comes straight from P1EBAR, so the latches are released well
 * before the comparators fire.
-XSTROBE1 P1EBAR STROBE1 VDD VSS logic_inv wn=1u wp=2u ; fanout of about 4 into XSTROBE2
+XSTROBE1 PH1EB P2BAR STROBE1 VDD VSS logic_nand2
 XSTROBE2 STROBE1 STROBE VDD VSS logic_inv wn=4u wp=8u ; about 40 fF of comparator clock gates
 XCLEAR P1EBAR CLEAR VDD VSS logic_inv wn=1.5u wp=3u ; about 15 fF of latch inputs
+
+* estimated wiring to the sampler, CMFB and sub-ADC, about 0.15 fF/um
+XCWPH1 PH1 VSS cparasitic c=40f ; 250 um along eight input gates, the CMFB and the output reset
+XCWPH1B PH1B VSS cparasitic c=40f ; as XCWPH1
+XCWPH1E PH1E VSS cparasitic c=15f ; 100 um to the two top-plate gates
+XCWPH1EB PH1EB VSS cparasitic c=15f ; as XCWPH1E
+XCWPH2 PH2 VSS cparasitic c=40f ; 250 um along the feedback gates and the CMFB
+XCWPH2B PH2B VSS cparasitic c=40f ; as XCWPH2
+XCWEH EH VSS cparasitic c=20f ; 130 um to the sub-DAC gates on both sides
+XCWEHB EHB VSS cparasitic c=20f ; as XCWEH
+XCWEZ EZ VSS cparasitic c=20f ; as XCWEH
+XCWEZB EZB VSS cparasitic c=20f ; as XCWEH
+XCWEL EL VSS cparasitic c=20f ; as XCWEH
+XCWELB ELB VSS cparasitic c=20f ; as XCWEH
+XCWSTROBE STROBE VSS cparasitic c=15f ; 100 um across to the sub-ADC
+XCWCLEAR CLEAR VSS cparasitic c=15f ; as XCWSTROBE
 .ends logic

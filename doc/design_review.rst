@@ -2,7 +2,9 @@ Design review
 =============
 
 The architecture was reviewed against the requirements before any circuit was drawn, by reading and by
-hand calculation. A second reading added two cases (R2-1, R2-2). Each finding below held for
+hand calculation. A second reading added two cases (R2-1, R2-2). The first landing was then reviewed by
+running copies of its own benches under mismatch and at probe points, and the plan for the drawn core
+by reading (R3-1 to R3-8, R3-12). Each finding below held for
 the architecture as it was then; the table gives the change that answers it and the bench or test that
 shows it. Findings are listed by their identifiers, and a finding whose cover is not built yet says so.
 
@@ -69,10 +71,10 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
        OTA core extracted. Layout wiring at the folding nodes could move the phase margin or the
        residue error past its limit with every locked row still passing.
      - blocks the extracted-core rows
-     - The drawn core's own configuration will run the residue, ota_ac, loop and noise benches with
-       the extracted core inside the stage, at all five corners and to the same limits. The core is
-       not drawn yet, so the case is on the pending list.
-     - not built yet (pending row ``ota_core_extracted_stage``)
+     - The core is drawn, and the stage configuration takes its layout, so every locked row is judged
+       with the extracted core inside the stage at all five corners.
+     - every row of ``signoff/gadres.toml``; the core's own configuration ``signoff/ota_core.toml``
+       (DRC, LVS, extraction)
    * - R2-2
      - Each 1 pF capacitor tracks through its own input gate and both share one top-plate gate. At
        1 kΩ each the tracking time constant is 3.1 ns, and a full-scale jump leaves 0.12% of full
@@ -83,3 +85,72 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
        and reads the first samples after full-scale jumps in both directions.
      - tracking bench, row ``tracking_tau`` (1.36 ns at ss_hot, the worst corner); residue bench, the second and
        third conversions after the wake-up (+0.4 to −0.4 V and back)
+   * - R3-1
+     - Over 30 mismatch samples at tt the residue error was 0.69% of full scale as mean + 3σ against
+       0.032% nominal. Almost all of it is offset (σ about 1.9 mV at the output), and no row or
+       document showed it.
+     - hidden figure, risks the converter's offset budget
+     - The residue measurement fits the stage's offset and gain error over the conversions. The
+       error with the offset removed is held as a row of the project's own, and the offset budget by
+       device group is in the design notes. The cheapest reduction it shows (longer sinks) takes only
+       8% off and was not taken. The datasheet gives offset and gain error as mean ± 3σ.
+     - rows ``residue_no_offset`` (30 samples, 3σ, tt); figures ``offset_mv`` and
+       ``gain_error_pct``; measure tests in ``tests/test_residue.py``
+   * - R3-2
+     - The loop and noise benches tied the top plates to VCMI, so at DC the OTA ran open loop. Under
+       mismatch the outputs railed and 17 to 24 of 30 samples lost a boost loop.
+     - blocks the stability requirement over mismatch
+     - Each top plate reaches DC through the level that the sampled charge on Cs and Cf gives it, so
+       the OTA is in closed loop at DC. The nominal margins moved by less than 0.02 degrees.
+     - rows ``phase_margin_mismatch``, ``cm_phase_margin_mismatch``,
+       ``boost_phase_margin_mismatch`` (30 samples at ff_cold and ss_hot, every sample)
+   * - R3-3
+     - The residue error flattened after 15 ns at tt (0.032% at 20 ns, 0.022% at 23 ns), and at
+       ss_hot it reached 0.120%, leaving little for extraction.
+     - risks residue_error on the extracted core
+     - A probe run found no slow node. Half of the floor was finite gain and the reference drop, the
+       other half the comparators' kickback, which STROBE fired 80 to 130 ps before PH1E opened the
+       top-plate switches. STROBE now starts from the buffered PH1E.
+     - row ``strobe_lag`` (every corner); residue rows; probe runs in the design notes (settling tail)
+   * - R3-4
+     - Inside the stage ±105 mV resolved as D = 0, while the standalone bench put both thresholds
+       within 1 mV of nominal.
+     - the comparator rows did not see the stage
+     - The cause was the reference taps. The reference pairs' channel charge pumped them about 14 mV
+       over several cycles, because the strobe stayed high for 27 ns of each 50 ns. The strobe now
+       lasts from the fall of P1E to the rise of P2. The thresholds are measured inside the stage by
+       bisection in a running conversion.
+     - rows ``in_stage_threshold_high`` and ``in_stage_threshold_low`` (five corners)
+   * - R3-5
+     - Only the sampler carried estimated wire loads.
+     - minor, optimistic speed
+     - Estimates with their reasons on the boost outputs and folding-node lines, the comparator latch
+       and clock nodes, and every clock and enable line of the logic. The drawn core takes its own
+       from extraction.
+     - residue, loop and threshold rows
+   * - R3-6
+     - The crossings that the ranges allow (slow and cold at 1.32 V, fast and hot at 1.08 V, each MOS
+       corner against the opposite passives) were never run.
+     - open requirement
+     - Each block's shortest bench was run once at four crossing corners (``make crossings``).
+     - runs recorded in the design notes (crossings)
+   * - R3-7
+     - The sizer accepted gm/ID = 40 S/A, which no device of the kit reaches.
+     - minor, bad input accepted
+     - The sizer checks every gm/ID against the tables of its device and corner and refuses one
+       outside them with the range it found.
+     - ``tests/test_sizer.py``, both ends of the range
+   * - R3-8
+     - Once the core is drawn, every bench simulates its extraction, so a planted slip in
+       ``design/ota_core.spice`` or in the layout script would change nothing that runs.
+     - blocks the faults check
+     - The layout fault patches the layout script and rebuilds the GDS (``build = "make layout"``).
+       The circuit slip that must move a model figure will go into a block that is still simulated
+       as schematic.
+     - fault ``centroid_finger_swap`` in the core's configuration, caught by LVS
+   * - R3-12
+     - A nominal in-stage threshold row at ±50 mV passes with 45 mV to spare, so an in-stage shift of
+       28 mV on top of the standalone spread would break the specification with every row passing.
+     - the in-stage row could not catch its fault
+     - The in-stage thresholds are also held as 3σ of 30 fixed-seed samples at tt.
+     - rows ``in_stage_threshold_high_mismatch`` and ``in_stage_threshold_low_mismatch``

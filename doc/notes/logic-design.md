@@ -4,7 +4,7 @@ The logic turns the bench clocks P1, P1E and P2 into the complementary phase clo
 
 Each clock enters through one small inverter (1 um / 2 um), because the bench drives it through 50 Ohm. A complementary driver (`logic_driver`) then makes both polarities. The true output goes through three inverters, and the complement goes through an always-on transmission gate and two inverters, so the two switch within about 60 ps of each other at the corners in the table below. Scale 1 of the driver ends in 14 um / 28 um and drives 1 pF. PH1E uses scale 0.35 for its 0.3 pF, which keeps its delay close to that of PH1, and the enables use scale 0.5.
 
-The enables are `EH = PH2·DH·DL`, `EZ = PH2·DL·DHB` and `EL = PH2·DLB·DHB`, each from a NAND3 into a half-size driver. STROBE is high while P1E is low. CLEAR is high while P1E is high, and it is one inverter shorter than STROBE, so the latches are released just before the comparators fire. The decision latches are cleared until this cycle's strobe, so no enable rises before its decision.
+The enables are `EH = PH2·DH·DL`, `EZ = PH2·DL·DHB` and `EL = PH2·DLB·DHB`, each from a NAND3 into a half-size driver. STROBE is high only while P1E and P2 are both low, about 2 ns from the fall of P1E to the rise of P2, and comes from a NAND2 of P1EBAR and P2BAR and one inverter. The decision latches hold the result after that. A longer strobe let the comparator pairs pump the high-ohmic reference taps and moved both thresholds outwards by 5 to 12 mV (the sub-ADC in-stage note has the numbers). CLEAR is high while P1E is high, and it is one inverter shorter than STROBE, so the latches are released just before the comparators fire. The decision latches are cleared until this cycle's strobe, so no enable rises before its decision.
 
 | output | load assumed | follows |
 | --- | --- | --- |
@@ -12,8 +12,10 @@ The enables are `EH = PH2·DH·DL`, `EZ = PH2·DL·DHB` and `EL = PH2·DLB·DHB`
 | PH1E, PH1EB | 0.3 pF each | P1E |
 | PH2, PH2B | 1 pF each | P2 |
 | EH, EHB, EZ, EZB, EL, ELB | 0.5 pF each | P2 and the decision |
-| STROBE | comparator clocks | inverse of P1E |
+| STROBE | comparator clocks | high while P1E and P2 are low |
 | CLEAR | latch inputs | P1E |
+
+Each output also carries an estimated wire load (cparasitic at about 0.15 fF per um): 40 fF on PH1, PH1B, PH2 and PH2B, 15 fF on PH1E, PH1EB, STROBE and CLEAR, and 20 fF on each enable.
 
 ## Results
 
@@ -26,6 +28,8 @@ These are hand runs with the bench clocks through 50 Ohm and 0.2 ns edges and th
 | ff_cold | 0.17 | 1.51 | 0.50 | 13 | 233 |
 
 The delay from a bench clock edge to its buffered edge is about 0.35 ns at tt. With the sub-ADC driven by this logic at tt, inputs of +150, 0, -150 and +80 mV gave EH, EZ, EL and EZ in turn, and no two enables were high together.
+
+The table above predates the short strobe and the wire loads. The wire loads add about 0.45 pF switched once a cycle, about 13 uW at tt. With both, the residue testbench at tt reported 1.279 mW for the whole stage.
 
 ## Open points
 

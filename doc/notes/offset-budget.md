@@ -98,9 +98,15 @@ Note that the sinks cannot change alone. Their current is set by their density a
 replica, which is an L = 1 µm device, and the threshold of an L = 2 µm device is about 20 mV lower. With
 only the sinks at 182/2 µm the CMFB pulled CMC down to 0.19 V and the output common mode to 0.42 V at
 tt (0.27 V at ff_cold), the same failure as the 27% sink density in the OTA notes. The sinks and
-Xxsink must change together, so the sizes in design/ota_core.spice stay as they are until the bias
-generator follows.
+Xxsink must change together.
 
 Moving the CMC share to L = 2 µm as well (63/2 µm, with the VCMREF replica Xrsink at 7/2 µm) brings
 the total to 1.05 mV, but it puts four times the gate area on CMC. The CM loop crossing then fell from
 32 to 13 MHz in P2 and from 141 to 58 MHz in P1 at tt, so we would not take that step.
+
+## Decision
+
+We keep the sinks as drawn. The longer sinks take 8% off the offset, while they put four times the gate
+area on the folding nodes, cost 2 degrees of boost margin and move the bias generator and the drawn core
+with them. The stage offset is a converter offset that the redundancy of the next stages takes, and the
+row that matters for the stage (the error with the offset removed) has a wide margin.

@@ -19,3 +19,15 @@ Vectors made with `let` after a `tran` belong to that run's plot, so `destroy al
 The search changes the input with `alter` on the source's pulse vector. We avoided `alterparam`, because the `reset` it needs parses the netlist again and could draw new mismatch values in the middle of a sample.
 
 The first version used a 20 ps maximum step and took 36 s. With a 0.1 ns step during the search (the decision is read 7 ns after the strobe) and 20 ps only for the two decision-time runs, it takes about 8 s. The thresholds did not change.
+
+## Thresholds pumped outwards inside the stage
+
+Inside the stage the thresholds sat 5 to 12 mV further out than on the sub-ADC testbench (+8.8 mV at tt, +12.3 mV at ff_cold), and ±105 mV resolved as D = 0. The cause was the channel charge of the reference pairs. While the comparators evaluate, every gate on a tap holds a fully inverted channel, and the ladder restores the taps over several cycles. With the strobe high for 27 ns of every 50 ns the tap common mode settled 14 mV above its ladder level just before each strobe. We shortened the strobe to the 2 ns between the fall of P1E and the rise of P2, and the in-stage error fell to 0.6 mV at tt and 2.2 mV at worst over the corners.
+
+## Clocked charge copies made it worse
+
+Our first fix added a copy of each input and reference device with drain and source on STROBE, so that every gate would hold the same charge in reset and in evaluation. The pumping went away (the taps ended 1.9 mV low), but the in-stage error grew to +16.2 mV at tt. The copies give their charge back at the strobe edge, while the real pairs take theirs only as the tail node falls, so the taps stood up to 19 mV high during the decision itself. We removed the copies.
+
+## A testbench from the operating point missed the shift
+
+The first threshold testbench ran every trial as one cycle from the operating point. It found both thresholds within 0.2 mV of nominal on the design that the residue testbench showed 5 mV off, because the taps start at their ladder level in every trial. The testbench now runs one long conversion and reads a decision every cycle after six cycles of warm-up.
