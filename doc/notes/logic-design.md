@@ -4,7 +4,7 @@ The logic turns the bench clocks P1, P1E and P2 into the complementary phase clo
 
 Each clock enters through one small inverter (1 um / 2 um), because the bench drives it through 50 Ohm. A complementary driver (`logic_driver`) then makes both polarities. The true output goes through three inverters, and the complement goes through an always-on transmission gate and two inverters, so the two switch within about 60 ps of each other at the corners in the table below. Scale 1 of the driver ends in 14 um / 28 um and drives 1 pF. PH1E uses scale 0.35 for its 0.3 pF, which keeps its delay close to that of PH1, and the enables use scale 0.5.
 
-The enables are `EH = PH2·DH·DL`, `EZ = PH2·DL·DHB` and `EL = PH2·DLB·DHB`, each from a NAND3 into a half-size driver. STROBE is high only while P1E and P2 are both low, about 2 ns from the fall of P1E to the rise of P2, and comes from a NAND2 of P1EBAR and P2BAR and one inverter. The decision latches hold the result after that. A longer strobe let the comparator pairs pump the high-ohmic reference taps and moved both thresholds outwards by 5 to 12 mV (the sub-ADC in-stage note has the numbers). CLEAR is high while P1E is high, and it is one inverter shorter than STROBE, so the latches are released just before the comparators fire. The decision latches are cleared until this cycle's strobe, so no enable rises before its decision.
+The enables are `EH = PH2·DH·DL`, `EZ = PH2·DL·DHB` and `EL = PH2·DLB·DHB`, each from a NAND3 into a half-size driver. STROBE is high only while P1E and P2 are both low, about 2 ns from the fall of P1E to the rise of P2, and comes from a NAND2 of PH1EB and P2BAR and one inverter. Taking the buffered PH1EB rather than P1EBAR makes the comparators fire about 100 ps after PH1E has opened the top-plate switches, so their kickback is not sampled (the settling-tail note has the numbers). The decision latches hold the result after that. A longer strobe let the comparator pairs pump the high-ohmic reference taps and moved both thresholds outwards by 5 to 12 mV (the sub-ADC in-stage note has the numbers). CLEAR is high while P1E is high. It comes from P1EBAR through one inverter, so the latches are released well before the comparators fire. The decision latches are cleared until this cycle's strobe, so no enable rises before its decision.
 
 | output | load assumed | follows |
 | --- | --- | --- |

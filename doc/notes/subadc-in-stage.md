@@ -34,7 +34,7 @@ The strobe now lasts only from the fall of P1E to the rise of P2, about 2 ns. Th
 hold the result, so nothing downstream needs the comparators after that. The taps now carry the
 evaluation charge for 2 ns of every 50 ns instead of 27 ns, which cuts the pumping by more than ten
 times. The logic makes STROBE from a NAND2 of P1EBAR and P2BAR and one inverter, the same depth as
-before. The comparator testbench drives the same 2 ns window, so the decision time it reports must
+before. (It was later moved to PH1EB, so that it follows the top-plate opening; see below.) The comparator testbench drives the same 2 ns window, so the decision time it reports must
 fit inside it.
 
 Two other ideas were tried first or considered.
@@ -102,6 +102,9 @@ side by side next to the ladder and the logic along the sampler's switch row.
 | EH, EHB, EZ, EZB, EL, ELB | 20 fF each | 130 um to the sub-DAC gates of both sides |
 | STROBE, CLEAR from the logic | 15 fF each | 100 um across to the sub-ADC |
 
-STROBE also leads the buffered PH1E (79 ps at tt, 133 ps at ss_cold, 52 ps at ff_hot), because it passes fewer gates. The
-comparators therefore sample the input slightly before the capacitors do. At the fastest input
-(full scale at fs/2) that is about 2 mV, well inside the redundancy.
+STROBE used to lead the buffered PH1E (79 ps at tt, 133 ps at ss_cold, 52 ps at ff_hot), because
+it passed fewer gates, so part of the comparators' kickback on the input was sampled onto Cs and Cf.
+STROBE now starts from PH1EB and follows PH1E by 102 ps at tt and 167 ps at ss_hot (the settling-tail
+note). With that change the in-stage thresholds read +0.59 / −0.59 mV at tt, −1.76 / +1.37 mV at
+ss_cold and +1.76 / −1.37 mV at ff_hot
+(`signoff sim signoff/gadres.toml threshold --corner tt,ss_cold,ff_hot --samples 0`).
