@@ -16,11 +16,11 @@ size:
 	$(PYTHON) -m sizing.sizer --ts 19.5e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
 
 sim: layout
-	signoff sim signoff/gadres.toml residue --corner tt
+	signoff sim signoff/gadres.toml residue --corner tt --samples 0
 	$(PYTHON) -m measure.residue $(RESIDUE_RUN)
 
 plots: sim
-	$(PYTHON) doc/plots.py $(RESIDUE_RUN) --label "make sim: signoff sim signoff/gadres.toml residue --corner tt"
+	$(PYTHON) doc/plots.py $(RESIDUE_RUN) --label "make sim: signoff sim signoff/gadres.toml residue --corner tt --samples 0"
 
 layout:
 	$(PYTHON) layout/ota_core.py --out build/layout/ota_core.gds
