@@ -116,7 +116,7 @@ end
 * strobe against the top-plate opening
 * The comparators must fire after PH1E has opened the top-plate switches, or their kickback on
 * the input is sampled onto Cs and Cf.
-let tedge = first*perv + 15n
+let tedge = first*perv + halfv/2
 let tsample = -1
 let tstrobe = -1
 meas tran tsample when v(xdut.ph1e)=$&halfvdd fall=1 td=$&tedge

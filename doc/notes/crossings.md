@@ -1,0 +1,46 @@
+# Crossings of the supply, temperature and passive ranges
+
+The five sign-off corners pair slow MOS with low supply and slow passives, and fast MOS with high
+supply and fast passives. The specification's ranges also allow the crossings, so each block's
+shortest bench was run once at four more corners, outside CI. The corners are in
+benches/crossings.toml and the runs are started by `make crossings`, which runs the ota_ac, loop,
+tracking, comparator, threshold and residue benches at each of them with `--samples 0` (nominal
+devices), with the drawn core extracted as in the stage configuration.
+
+| corner | MOS | VDD | temperature | R and C |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | −40 C | wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ss_hot_passives_fast | ss | 1.08 V | 85 C | bcs |
+| ff_cold_passives_slow | ff | 1.32 V | −40 C | wcs |
+
+## Results
+
+| figure | row limit | ss_cold_high | ff_hot_low | ss_hot_passives_fast | ff_cold_passives_slow |
+|---|---|---|---|---|---|
+| residue error at 20 ns, % FS | ≤ 0.15 | 0.0048 | 0.020 | 0.035 | 0.0049 |
+| DC gain, dB | ≥ 66 | 88.2 | 78.0 | 75.8 | 88.2 |
+| DC gain at VCM ± 0.2 V, dB | budget 66 | 87.7 | 73.3 | 72.7 | 87.4 |
+| phase margin, degrees | ≥ 60 | 90.8 | 89.0 | 90.8 | 89.4 |
+| CM phase margin, degrees | ≥ 60 | 76.6 | 79.9 | 79.9 | 76.7 |
+| boost phase margin, degrees | ≥ 60 | 66.9 | 77.6 | 77.9 | 66.9 |
+| tracking time constant, ns | ≤ 2.3 | 0.90 | 1.10 | 1.26 | 0.77 |
+| comparator thresholds alone, mV | ±50 | +0.2 / −0.2 | −0.6 / +0.6 | −3.7 / +3.7 | +4.1 / −4.1 |
+| comparator decision at 5 mV, ns | budget 1.5 | 0.55 | 0.59 | 0.97 | 0.37 |
+| thresholds in the stage, mV | ±50 | +1.4 / −1.4 | +0.2 / −0.2 | −1.8 / +1.8 | +3.7 / −3.7 |
+| strobe after PH1E, ps | ≥ 0 | 97.5 | 97.4 | 162.8 | 67.2 |
+| power at 20 MS/s, mW | 1.5 at tt only | 1.35 | 1.19 | 1.07 | 1.52 |
+| residue error at 30 MS/s, % FS (stretch) | ≤ 0.15 | 0.20 | 0.41 | 0.54 | 0.16 |
+
+Every block works at the four crossings, and every row that holds at every corner holds there too.
+Two figures stand out. The boost loops of the Y side have their least margin, 66.9 degrees, at the two
+cold crossings at 1.32 V, as at ff_cold. The power at fast and cold, 1.32 V,
+with slow passives reaches 1.52 mW. The specification states power at typical, 1.2 V and 27 C,
+where the stage draws 1.28 mW, so that figure is recorded and not held.
+
+## Failure met
+
+The first run printed a strobe lag of −33 ns for the 30 MS/s residue at ff_cold_passives_slow. The
+bench searched for both edges from 15 ns into the cycle, and at 30 MS/s P1E falls 14.5 ns into the
+cycle, so the search found the PH1E edge of the next cycle. The search now starts a quarter of the
+period into the cycle, ahead of P1E at both rates.
