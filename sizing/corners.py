@@ -14,6 +14,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    cap: str = "typ"
 
 
 def load(path=LIMITS):
@@ -27,7 +28,7 @@ def load(path=LIMITS):
     for entry in data.get("corner", []):
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]),
-                            float(entry["vdd"]), float(entry["temp"]))
+                            float(entry["vdd"]), float(entry["temp"]), str(entry.get("cap", "typ")))
         except KeyError as missing:
             raise ValueError(f"{path}: corner without {missing}") from None
         if corner.process not in ("tt", "ss", "ff", "sf", "fs"):

@@ -27,6 +27,7 @@ def deck(corner, subadc, threshold, edge):
     lines = [
         f"* StrongARM decision time, corner {corner.name}",
         f".lib {spice.model_lib()} mos_{corner.process}",
+        f".lib {spice.model_lib('cornerCAP.lib')} cap_{corner.cap}",
         f".include {subadc}",
         f".temp {corner.temp:g}",
         ".option method=gear reltol=1e-4",

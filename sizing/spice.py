@@ -33,10 +33,10 @@ def kit_root():
     return kit
 
 
-def model_lib():
-    lib = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+def model_lib(name="cornerMOSlv.lib"):
+    lib = kit_root() / "libs.tech" / "ngspice" / "models" / name
     if not lib.is_file():
-        raise SpiceError(f"MOS corner library not found: {lib}")
+        raise SpiceError(f"corner library not found: {lib}")
     return lib
 
 

@@ -152,8 +152,8 @@ def test_missing_table_fails(tmp_path):
 def test_corners_of_the_limits_file():
     found = corners.load()
     assert list(found) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-    assert found["ss_hot"] == corners.Corner("ss_hot", "ss", 1.08, 85)
-    assert found["ff_cold"] == corners.Corner("ff_cold", "ff", 1.32, -40)
+    assert found["ss_hot"] == corners.Corner("ss_hot", "ss", 1.08, 85, "wcs")
+    assert found["ff_cold"] == corners.Corner("ff_cold", "ff", 1.32, -40, "bcs")
 
 
 def test_corner_without_supply_fails():

@@ -40,18 +40,24 @@ Figures from `signoff run signoff/gadres.toml` in `.ci/run` on a clean clone of 
 | power at 20 MS/s | ≤ 1.5 mW | 1.26 mW | tt only |
 | residue error at 30 MS/s (stretch) | ≤ 0.15% of FS | 0.34%, not met | 1.06% (ss_hot) |
 
-The real-number model, the correction logic with its flow, and the drawn OTA core are not built yet.
-They stand in signoff/pending, with the rows that wait for them.
+The OTA core is drawn (layout/ota_core.py, 72 × 117 µm) and clean in the kit's DRC and in LVS, and every
+row above is judged with its capacitance extraction inside the stage. The real-number model, the
+correction logic with its flow and the settling sweep are not built yet. They stand in signoff/pending,
+with the rows that wait for them.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make sim` | the residue bench at tt, printing the residue table (the main figure) |
-| `make test` | builds the tables, prints the sizer report, runs pytest and `signoff run` on each configuration in signoff/ (the test command, which CI runs) |
+| `make test` | builds the tables and the layout, prints the sizer report, measures the layout rules, runs pytest and `signoff run` on each configuration in signoff/ (the test command, which CI runs) |
 | `make tables` | gm/ID tables of sg13_lv devices at the five corners and the comparator delay table, into build/tables |
 | `make size` | the sizer's report under both settling models |
 | `make plots` | the datasheet plots, from a fresh `make sim` |
+| `make layout` | draws the OTA core into build/layout/ota_core.gds (never committed) |
+| `make layout-rules` | our own measurement of the kit's LU.b and wide-metal spacing rules on the core |
+| `make layout-png` | the layout picture of the datasheet |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
 
 The project needs `signoff`, the sign-off command installed on the design machine, and ngspice with
 the IHP SG13G2 kit under `PDK_ROOT`. Python packages are in requirements.txt. Only a last line of
@@ -65,6 +71,7 @@ list, signoff/pending, which CI prints.
 | design/ | one hand-written SPICE subcircuit a file, and the stage top gadres.spice |
 | benches/ | ngspice decks and the bench-only next-stage load |
 | sizing/ | settling models, gm/ID and delay table generators, the sizer |
+| layout/ | the gdstk script of the OTA core, our own rule checks and the layout picture |
 | measure/ | the residue measurement behind the residue bench |
 | tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, plots |

@@ -46,3 +46,9 @@ The split of the 0.9 pF beside the next stage and Cf (CMFB sense 0.2 pF, switche
 | threshold did not move with VDS | the PSP `vth` operating-point value leaves out DIBL and sits up to 0.08 V below the extrapolated threshold | the table uses the 100 nA per square threshold and `vth.csv` the extrapolated one |
 | ID/W at a given gm/ID was 0.4% off on a square-law test device | linear interpolation across a curved 10 mV grid | the lookup interpolates on logarithms |
 | vectors `i(@...[ids])` and `v(@...[vth])` in the raw file | ngspice wraps saved device quantities with their unit | the raw reader drops the wrapper |
+
+## Delay table without the capacitor library
+
+Once the comparator carried estimated wire loads (cparasitic), the delay table generator stopped with
+"unknown subckt" at every corner, because its deck loaded only the MOS corner library. It now also
+loads the kit's capacitor library at the corner's cap setting from the limits file.
