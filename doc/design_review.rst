@@ -106,12 +106,13 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
        ``boost_phase_margin_mismatch`` (30 samples at ff_cold and ss_hot, every sample)
    * - R3-3
      - The residue error flattened after 15 ns at tt (0.032% at 20 ns, 0.022% at 23 ns), and at
-       ss_hot it reached 0.120%, leaving little for extraction.
+       ss_hot it reached 0.124%, leaving little for extraction.
      - risks residue_error on the extracted core
      - A probe run found no slow node. Half of the floor was finite gain and the reference drop, the
        other half the comparators' kickback, which STROBE fired 80 to 130 ps before PH1E opened the
        top-plate switches. STROBE now starts from the buffered PH1E.
-     - row ``strobe_lag`` (every corner); residue rows; probe runs in the design notes (settling tail)
+     - row ``strobe_lag`` (every corner); residue rows (0.0078% at tt, 0.097% at ss_hot with the
+       extracted core); probe runs in the design notes (settling tail)
    * - R3-4
      - Inside the stage ±105 mV resolved as D = 0, while the standalone bench put both thresholds
        within 1 mV of nominal.

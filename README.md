@@ -27,18 +27,21 @@ P1 P1E P2 -------------------------------------------> logic
 
 ## Results
 
-Figures from `signoff run signoff/gadres.toml` in `.ci/run` on a clean clone of commit 930a5b0, all on the schematic
-(the whole stage on transistors). The datasheet has every row and its worst corner.
+Figures from `signoff run signoff/gadres.toml` in `.ci/run` on a clean clone of commit 54c5f2b. Every
+stage row is judged with the drawn OTA core's capacitance extraction inside the stage and the other
+blocks on their schematics. The datasheet has every row, its worst corner and its source.
 
 | row | limit | tt | worst of five corners |
 |---|---|---|---|
-| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.032% | 0.124% (ss_hot) |
+| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0078% | 0.097% (ss_hot) |
+| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.033% | tt only |
 | open-loop DC gain | ≥ 66 dB | 83.4 dB | 77.6 dB (ss_hot) |
-| phase margin, amplify-phase loop | ≥ 60° | 90.4° | 88.6° (ff_cold) |
-| input-referred noise at 85 C (estimate from .noise) | ≤ 150 µV rms | 137.8 µV | 142.6 µV |
-| comparator thresholds, mean ± 3σ of 30 runs | ±50 mV | −18.9 to +22.3 mV | tt only |
-| power at 20 MS/s | ≤ 1.5 mW | 1.26 mW | tt only |
-| residue error at 30 MS/s (stretch) | ≤ 0.15% of FS | 0.34%, not met | 1.06% (ss_hot) |
+| phase margin, amplify-phase loop | ≥ 60° | 90.0° | 88.3° (ff_cold) |
+| input-referred noise at 85 C (estimate from .noise) | ≤ 150 µV rms | 136.7 µV | 140.6 µV |
+| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −18.4 to +19.7 mV | tt only |
+| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | −20.4 to +19.3 mV | tt only |
+| power at 20 MS/s | ≤ 1.5 mW | 1.28 mW | tt only |
+| residue error at 30 MS/s (stretch) | ≤ 0.15% of FS | 0.32%, not met | 1.05% (ss_hot) |
 
 The OTA core is drawn (layout/ota_core.py, 72 × 117 µm) and clean in the kit's DRC and in LVS, and every
 row above is judged with its capacitance extraction inside the stage. The real-number model, the

@@ -8,6 +8,8 @@ Each boost amplifier is a folded cascode with a mirror load and an RC compensati
 
 ## Figures
 
+These figures were taken on the schematic core before the boost wire loads and the short strobe. The datasheet has the current ones, with the extracted core.
+
 Taken from `signoff sim signoff/gadres.toml ota_ac|loop|noise --corner ...`. Powers are at the corner's own supply.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | budget |
