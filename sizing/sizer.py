@@ -107,7 +107,7 @@ def main(argv=None):
 
     if (args.gm_id is None) == (args.id_w is None):
         if args.gm_id is None:
-            cli.error("missing parameter: --gm-id (or --tables with --l and --id-w)")
+            cli.error("missing parameter: --gm-id (or --id-w with --l)")
         cli.error("give exactly one of --gm-id and --id-w")
     if args.id_w is not None and args.l is None:
         cli.error("--id-w needs --l")

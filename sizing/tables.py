@@ -237,6 +237,12 @@ class Table:
         order = np.argsort(self.data["vgs"][pick])
         return {column: values[pick][order] for column, values in self.data.items()}
 
+    def above_peak(self, length_um, vds):
+        """The curve from its gm/ID peak up in VGS, where gm/ID no longer folds back on leakage."""
+        curve = self.curve(length_um, vds)
+        start = int(np.argmax(curve["gm_id"]))
+        return {column: values[start:] for column, values in curve.items()}
+
     def lookup(self, length_um, vds, column, by, value):
         """Interpolate `column` where `by` equals `value`, above the gm/ID peak.
 
@@ -245,10 +251,9 @@ class Table:
         The interpolation is done on logarithms, where the curves are nearly
         straight, so a 10 mV grid is fine enough.
         """
-        curve = self.curve(length_um, vds)
-        start = int(np.argmax(curve["gm_id"]))
-        x = curve[by][start:]
-        y = curve[column][start:]
+        branch = self.above_peak(length_um, vds)
+        x = branch[by]
+        y = branch[column]
         if x.size < 2:
             raise TableError(f"{self.path}: too few points above the gm/ID peak")
         if np.all(np.diff(x) < 0):
@@ -262,7 +267,6 @@ class Table:
             raise TableError(f"{self.path}: lookup needs positive {by} and {column}")
         return float(np.exp(np.interp(np.log(value), np.log(x), np.log(y))))
 
-
     def gm_id_range(self, length_um=None, vds=None):
         """Lowest and highest gm/ID on the branches above the peak, of one curve or of all."""
         if length_um is None:
@@ -271,8 +275,7 @@ class Table:
             keys = [(length_um, vds)]
         low, high = math.inf, -math.inf
         for length, drain in keys:
-            curve = self.curve(length, drain)
-            branch = curve["gm_id"][int(np.argmax(curve["gm_id"])):]
+            branch = self.above_peak(length, drain)["gm_id"]
             low, high = min(low, branch.min()), max(high, branch.max())
         return float(low), float(high)
 
