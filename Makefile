@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESIDUE_RUN := build/signoff/gadres.sim.residue/spec/residue/tt
 
-.PHONY: all tables size sim plots test pytest signoff clean layout layout-rules layout-png crossings
+.PHONY: all tables size sim plots test pytest signoff clean layout layout-rules layout-png crossings \
+	settling-sweep
 
 all: tables size
 
@@ -38,6 +39,15 @@ crossings: layout
 	  signoff sim benches/crossings.toml ota_ac loop tracking comparator threshold residue \
 	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
+
+# settling time against the bias current, on transistors, outside CI (doc/settling-sweep.md)
+SWEEP_BIAS := 12e-6,14e-6,16e-6,18e-6,20e-6,22e-6,24e-6
+SWEEP_RUN := build/sweep/run
+settling-sweep: layout
+	-signoff sim benches/sweep.toml settling --corner tt,ss_hot --samples 0 --at ibias=$(SWEEP_BIAS) \
+	  -j 4 --out $(SWEEP_RUN)
+	$(PYTHON) doc/settling_sweep.py $(SWEEP_RUN) --corners tt,ss_hot --bias $(SWEEP_BIAS) \
+	  --command "make settling-sweep" --out doc/settling-sweep.md --plot doc/img/settling_sweep.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed against the requirements before any circuit was drawn, by reading and by
 hand calculation. A second reading added two cases (R2-1, R2-2). The first landing was then reviewed by
 running copies of its own benches under mismatch and at probe points, and the plan for the drawn core
-by reading (R3-1 to R3-8, R3-12). Each finding below held for
+by reading (R3-1 to R3-12). Each finding below held for
 the architecture as it was then; the table gives the change that answers it and the bench or test that
 shows it. Findings are listed by their identifiers, and a finding whose cover is not built yet says so.
 
@@ -149,6 +149,33 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
        The circuit slip that must move a model figure will go into a block that is still simulated
        as schematic.
      - fault ``centroid_finger_swap`` in the core's configuration, caught by LVS
+   * - R3-9
+     - The model row read at the end of the amplify phase compares two static errors of under 0.01%
+       of full scale, so a model with half the GBW would still agree. With the model's noise on,
+       about 130 µV rms of input noise makes the worst of 13 differences near 0.06% on most seeds,
+       against a noiseless transient on transistors.
+     - the locked row either tests nothing or fails by chance
+     - The model bench reads both 20 ns after P2 rises, on the residue bench's inputs in the same
+       order and with the same next-stage charge history, with the model's noise off. Noise stays
+       on for the pipeline SNDR only.
+     - model bench, row ``model_agreement``; the model's own residue row ``model_residue`` and the
+       fault ``half_tail_bias_model``
+   * - R3-10
+     - A logic bench that compares the corrected output with an ideal quantisation of the input,
+       around a model with noise and finite gain, sees about one sample in eight off by a code with
+       a correct RTL, against a limit of zero failures.
+     - blocks logic_bench
+     - The bench compares the RTL with an exact reconstruction of the same stage codes, with the
+       pipeline's latency. The ideal-quantisation difference is printed as information only. A
+       dropped overlap bit still shows as errors of 2^k codes.
+     - logic bench, rows ``logic_bench`` and ``logic_reset``; fault ``correction_overlap``
+   * - R3-11
+     - A missed stretch row listed in signoff/pending covers no failing item, because stretch rows
+       are only printed, so the run fails with a pending row that has nothing under it.
+     - fails CI
+     - Stretch rows never go on the pending list. The datasheet and the README state a missed
+       stretch row plainly.
+     - every ``signoff run``; the datasheet's stretch rows
    * - R3-12
      - A nominal in-stage threshold row at ±50 mV passes with 45 mV to spare, so an in-stage shift of
        28 mV on top of the standalone spread would break the specification with every row passing.

@@ -1,0 +1,164 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure.model_params import ParameterError, extract, read_figures
+
+KNOWN = Path(__file__).parent / "cases" / "model" / "known"
+
+
+@pytest.fixture
+def logs(tmp_path):
+    folder = tmp_path / "logs"
+    shutil.copytree(KNOWN, folder)
+    return folder
+
+
+def replace(folder, log, old, new):
+    path = folder / f"{log}.log"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+# known answer
+# 80 dB, beta = 50/125, crossover 50 MHz, 0.2 V in the mean of 1 and 1.5 ns
+def test_known_answer():
+    parameters = extract(KNOWN)
+    assert parameters.a0 == pytest.approx(1e4)
+    assert parameters.beta == pytest.approx(0.4)
+    assert parameters.crossover == pytest.approx(math.pi * 1e8)
+    assert parameters.gbw == pytest.approx(7.853982e8, rel=1e-6)
+    assert parameters.phase_margin == pytest.approx(70)
+    assert parameters.slew_rate == pytest.approx(1.6e8)
+    assert parameters.offset == pytest.approx(2.5e-4)
+    assert parameters.amplify_noise == pytest.approx(100e-6)
+    assert parameters.sampled_noise == pytest.approx(60e-6)
+    assert parameters.input_noise == pytest.approx(116.619e-6)
+    assert parameters.high_offset == pytest.approx(1.5e-3)
+    assert parameters.low_offset == pytest.approx(1.0e-3)
+
+
+def test_known_figures():
+    figures = extract(KNOWN).figures()
+    assert figures["a0_db"] == pytest.approx(80)
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(4000))
+    assert figures["gbw_mrad_s"] == pytest.approx(785.3982, rel=1e-6)
+    assert figures["sr_v_us"] == pytest.approx(160)
+    assert figures["offset_uv"] == pytest.approx(250)
+    assert figures["noise_uvrms"] == pytest.approx(116.619)
+
+
+def test_verilog_overrides():
+    overrides = extract(KNOWN).verilog()
+    assert overrides["GBW"] == pytest.approx(7.853982e8, rel=1e-6)
+    assert overrides["BETA"] == pytest.approx(0.4)
+    assert overrides["NOISE_RMS"] == pytest.approx(100e-6)
+
+
+# factors of two and swapped signs
+def test_double_crossover_doubles_gbw(logs):
+    replace(logs, "loop", "figure crossover_hz = 5E+07", "figure crossover_hz = 1E+08")
+    parameters = extract(logs)
+    assert parameters.gbw == pytest.approx(2 * 7.853982e8, rel=1e-6)
+    assert parameters.beta == pytest.approx(0.4)
+
+
+def test_double_ota_gain_halves_beta(logs):
+    replace(logs, "loop", "figure ota_1mhz = 125", "figure ota_1mhz = 250")
+    parameters = extract(logs)
+    assert parameters.beta == pytest.approx(0.2)
+    assert parameters.gbw == pytest.approx(2 * 7.853982e8, rel=1e-6)
+
+
+def test_six_db_doubles_a0(logs):
+    replace(logs, "ota", "figure gain_db = 80", f"figure gain_db = {80 + 20 * math.log10(2)}")
+    assert extract(logs).a0 == pytest.approx(2e4)
+
+
+def test_half_slew_time_doubles_slew_rate(logs):
+    replace(logs, "ota", "figure slew_rise_s = 1E-09", "figure slew_rise_s = 5E-10")
+    replace(logs, "ota", "figure slew_fall_s = 1.5E-09", "figure slew_fall_s = 7.5E-10")
+    assert extract(logs).slew_rate == pytest.approx(3.2e8)
+
+
+def test_swapped_servo_sign_swaps_offset(logs):
+    replace(logs, "ota", "figure servo_diff_v = -2.5e-04", "figure servo_diff_v = 2.5e-04")
+    assert extract(logs).offset == pytest.approx(-2.5e-4)
+
+
+def test_swapped_thresholds_fail(logs):
+    replace(logs, "comparator", "figure high_threshold_v = 0.1015", "figure high_threshold_v = -0.1015")
+    with pytest.raises(ParameterError, match="high threshold"):
+        extract(logs)
+
+
+def test_negative_loop_gain_fails(logs):
+    replace(logs, "loop", "figure loop_1mhz = 50", "figure loop_1mhz = -50")
+    with pytest.raises(ParameterError, match="loop_1mhz"):
+        extract(logs)
+
+
+# missing and garbled input
+def test_missing_log_fails(logs):
+    (logs / "noise.log").unlink()
+    with pytest.raises(ParameterError, match="no log"):
+        extract(logs)
+
+
+def test_missing_figure_fails(logs):
+    replace(logs, "ota", "figure gain_db = 80\n", "")
+    with pytest.raises(ParameterError, match="no figure gain_db"):
+        extract(logs)
+
+
+def test_unparsed_figure_line_fails(logs):
+    replace(logs, "loop", "figure crossover_hz = 5E+07", "figure crossover_hz 5E+07")
+    with pytest.raises(ParameterError, match="unparsed"):
+        extract(logs)
+
+
+def test_empty_value_fails(logs):
+    replace(logs, "comparator", "figure low_threshold_v = -0.099", "figure low_threshold_v = ")
+    with pytest.raises(ParameterError, match="unparsed"):
+        extract(logs)
+
+
+def test_word_value_fails(logs):
+    replace(logs, "noise", "figure sampled_uvrms = 60", "figure sampled_uvrms = sixty")
+    with pytest.raises(ParameterError, match="not a number"):
+        extract(logs)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_non_finite_value_fails(logs, value):
+    replace(logs, "noise", "figure amplify_uvrms = 100", f"figure amplify_uvrms = {value}")
+    with pytest.raises(ParameterError, match="amplify_uvrms is"):
+        extract(logs)
+
+
+def test_repeated_figure_fails(logs):
+    replace(logs, "noise", "figure input_uvrms = 116.619", "figure input_uvrms = 116.619\nfigure input_uvrms = 1")
+    with pytest.raises(ParameterError, match="twice"):
+        extract(logs)
+
+
+def test_failed_measure_fails(logs):
+    replace(logs, "ota", "figure slew_fall_s = 1.5E-09", "figure slew_fall_s = -1")
+    with pytest.raises(ParameterError, match="slew_fall_s must be positive"):
+        extract(logs)
+
+
+def test_simulator_error_fails(logs):
+    replace(logs, "loop", "figure loop_1mhz = 50",
+            "Error: no such vector tmag\nfigure loop_1mhz = 50")
+    with pytest.raises(ParameterError, match="simulation failed"):
+        extract(logs)
+
+
+def test_read_figures_ignores_other_lines():
+    figures = read_figures(KNOWN / "ota.log", ["slew_rise_s"])
+    assert figures["slew_rise_s"] == pytest.approx(1e-9)
+    assert len(figures) == 5
