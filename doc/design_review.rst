@@ -6,7 +6,7 @@ hand calculation. A second reading added two cases (R2-1, R2-2). The first landi
 running copies of its own benches under mismatch and at probe points, and the plan for the drawn core
 by reading (R3-1 to R3-12). Each finding below held for
 the architecture as it was then; the table gives the change that answers it and the bench or test that
-shows it. Findings are listed by their identifiers, and a finding whose cover is not built yet says so.
+shows it. Findings are listed by their identifiers.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +146,10 @@ shows it. Findings are listed by their identifiers, and a finding whose cover is
        ``design/ota_core.spice`` or in the layout script would change nothing that runs.
      - blocks the faults check
      - The layout fault patches the layout script and rebuilds the GDS (``build = "make layout"``).
-       The circuit slip that must move a model figure will go into a block that is still simulated
-       as schematic.
-     - fault ``centroid_finger_swap`` in the core's configuration, caught by LVS
+       The circuit slip that must move a model figure patches the bias generator, which is still
+       simulated as schematic.
+     - fault ``centroid_finger_swap`` in the core's configuration, caught by LVS; faults
+       ``half_tail_bias_residue`` and ``half_tail_bias_model`` in the stage's configuration
    * - R3-9
      - The model row read at the end of the amplify phase compares two static errors of under 0.01%
        of full scale, so a model with half the GBW would still agree. With the model's noise on,

@@ -108,53 +108,31 @@ def test_missing_log_fails(logs):
         extract(logs)
 
 
-def test_missing_figure_fails(logs):
-    replace(logs, "ota", "figure gain_db = 80\n", "")
-    with pytest.raises(ParameterError, match="no figure gain_db"):
-        extract(logs)
+GARBLED = {
+    "missing figure": ("ota", "figure gain_db = 80\n", "", "no figure gain_db"),
+    "unparsed line": ("loop", "figure crossover_hz = 5E+07", "figure crossover_hz 5E+07", "unparsed"),
+    "empty value": ("comparator", "figure low_threshold_v = -0.099", "figure low_threshold_v = ",
+                    "unparsed"),
+    "word value": ("noise", "figure sampled_uvrms = 60", "figure sampled_uvrms = sixty",
+                   "not a number"),
+    "nan": ("noise", "figure amplify_uvrms = 100", "figure amplify_uvrms = nan", "amplify_uvrms is"),
+    "inf": ("noise", "figure amplify_uvrms = 100", "figure amplify_uvrms = inf", "amplify_uvrms is"),
+    "minus inf": ("noise", "figure amplify_uvrms = 100", "figure amplify_uvrms = -inf",
+                  "amplify_uvrms is"),
+    "repeated figure": ("noise", "figure input_uvrms = 116.619",
+                        "figure input_uvrms = 116.619\nfigure input_uvrms = 1", "twice"),
+    "failed measure": ("ota", "figure slew_fall_s = 1.5E-09", "figure slew_fall_s = -1",
+                       "slew_fall_s must be positive"),
+    "simulator error": ("loop", "figure loop_1mhz = 50",
+                        "Error: no such vector tmag\nfigure loop_1mhz = 50", "simulation failed"),
+}
 
 
-def test_unparsed_figure_line_fails(logs):
-    replace(logs, "loop", "figure crossover_hz = 5E+07", "figure crossover_hz 5E+07")
-    with pytest.raises(ParameterError, match="unparsed"):
-        extract(logs)
-
-
-def test_empty_value_fails(logs):
-    replace(logs, "comparator", "figure low_threshold_v = -0.099", "figure low_threshold_v = ")
-    with pytest.raises(ParameterError, match="unparsed"):
-        extract(logs)
-
-
-def test_word_value_fails(logs):
-    replace(logs, "noise", "figure sampled_uvrms = 60", "figure sampled_uvrms = sixty")
-    with pytest.raises(ParameterError, match="not a number"):
-        extract(logs)
-
-
-@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
-def test_non_finite_value_fails(logs, value):
-    replace(logs, "noise", "figure amplify_uvrms = 100", f"figure amplify_uvrms = {value}")
-    with pytest.raises(ParameterError, match="amplify_uvrms is"):
-        extract(logs)
-
-
-def test_repeated_figure_fails(logs):
-    replace(logs, "noise", "figure input_uvrms = 116.619", "figure input_uvrms = 116.619\nfigure input_uvrms = 1")
-    with pytest.raises(ParameterError, match="twice"):
-        extract(logs)
-
-
-def test_failed_measure_fails(logs):
-    replace(logs, "ota", "figure slew_fall_s = 1.5E-09", "figure slew_fall_s = -1")
-    with pytest.raises(ParameterError, match="slew_fall_s must be positive"):
-        extract(logs)
-
-
-def test_simulator_error_fails(logs):
-    replace(logs, "loop", "figure loop_1mhz = 50",
-            "Error: no such vector tmag\nfigure loop_1mhz = 50")
-    with pytest.raises(ParameterError, match="simulation failed"):
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_log_fails(logs, case):
+    log, old, new, message = GARBLED[case]
+    replace(logs, log, old, new)
+    with pytest.raises(ParameterError, match=message):
         extract(logs)
 
 

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -246,13 +247,16 @@ def main():
     temperature = kelvin()
     prepare(folder)
 
-    # block simulations
-    for name in BLOCKS:
-        ngspice(folder, name, block_deck(name, header, netlist))
-    parameters = extract(folder)
+    # whole stage on transistors, beside the block simulations
+    # The stage run takes three times as long as the four blocks together, so it gets a second
+    # process of its own, one thread each.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        stage_run = pool.submit(ngspice, folder, "residue", residue_deck(header, netlist))
+        for name in BLOCKS:
+            ngspice(folder, name, block_deck(name, header, netlist))
+        parameters = extract(folder)
+        stage_run.result()
 
-    # whole stage on transistors
-    ngspice(folder, "residue", residue_deck(header, netlist))
     settings, samples = residue.read_samples(folder / residue.SAMPLE_FILE)
     levels = read_levels(folder / LEVEL_FILE, [sample.cycle for sample in samples])
     circuit = residue.residue_errors(samples, settings["vdd"])

@@ -27,26 +27,37 @@ P1 P1E P2 -------------------------------------------> logic
 
 ## Results
 
-Figures from `signoff run signoff/gadres.toml` in `.ci/run` on a clean clone of commit 54c5f2b. Every
-stage row is judged with the drawn OTA core's capacitance extraction inside the stage and the other
-blocks on their schematics. The datasheet has every row, its worst corner and its source.
+Figures from `signoff run signoff/gadres.toml` in `.ci/run` on a clean clone of commit 8aa77aa, which
+ended SIGNOFF PASS. Every stage row is judged with the drawn OTA core's capacitance extraction inside
+the stage and the other blocks on their schematics. The datasheet has every row, its worst corner and
+its source.
 
-| row | limit | tt | worst of five corners |
-|---|---|---|---|
-| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0078% | 0.097% (ss_hot) |
-| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.033% | tt only |
-| open-loop DC gain | ≥ 66 dB | 83.4 dB | 77.6 dB (ss_hot) |
-| phase margin, amplify-phase loop | ≥ 60° | 90.0° | 88.3° (ff_cold) |
-| input-referred noise at 85 C (estimate from .noise) | ≤ 150 µV rms | 136.7 µV | 140.6 µV |
-| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −18.4 to +19.7 mV | tt only |
-| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | −20.4 to +19.3 mV | tt only |
-| power at 20 MS/s | ≤ 1.5 mW | 1.28 mW | tt only |
-| residue error at 30 MS/s (stretch) | ≤ 0.15% of FS | 0.32%, not met | 1.05% (ss_hot) |
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0086% | 0.098% (ss_hot) | transistors |
+| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.032% | tt only | transistors |
+| open-loop DC gain | ≥ 66 dB | 83.4 dB | 77.6 dB (ss_hot) | transistors |
+| phase margin, amplify-phase loop | ≥ 60° | 90.0° | 88.3° (ff_cold) | transistors |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise | ≤ 150 µV rms | 136.7 µV | 140.6 µV | transistors |
+| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −18.4 to +19.7 mV | tt only | schematic |
+| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | −20.4 to +19.3 mV | tt only | transistors |
+| power at 20 MS/s | ≤ 1.5 mW | 1.28 mW | tt only | transistors |
+| model against transistors, 20 ns into P2 | ≤ 0.05% of FS | 0.0089% | tt only | model |
+| correction logic around the model, failed checks and unknown outputs after reset | 0 | 0 and 0 | no corner | RTL |
+| setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | | 37.17 ns, 0.056 ns | routed layout |
+| routing violations of the logic | 0 | | 0 | routed layout |
+| 10-bit pipeline SNDR on the model (stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
+| residue error at 30 MS/s (stretch) | ≤ 0.15% of FS | 0.32%, not met | 1.05% (ss_hot) | transistors |
 
-The OTA core is drawn (layout/ota_core.py, 72 × 117 µm) and clean in the kit's DRC and in LVS, and every
-row above is judged with its capacitance extraction inside the stage. The real-number model, the
-correction logic with its flow and the settling sweep are not built yet. They stand in signoff/pending,
-with the rows that wait for them.
+"Transistors" means the whole stage with the extracted core and the other blocks on schematic. The
+stretch row at 30 MS/s is missed at four of the five corners. It is printed and gates nothing.
+
+The OTA core is drawn (layout/ota_core.py, 72 × 117 µm) and clean in the kit's DRC and in LVS, and
+every stage row above is judged with its capacitance extraction inside the stage. The real-number
+model (model/) takes its parameters from block simulations at the same corner, and the correction
+logic (rtl/) runs around it in Icarus and through the kit's stock OpenROAD flow. The flow's own
+`make lvs` fails as installed, so the routed logic is not compared with its netlist. That is the one
+row on the pending list, signoff/pending.
 
 ## Commands
 
@@ -61,9 +72,11 @@ with the rows that wait for them.
 | `make layout-rules` | our own measurement of the kit's LU.b and wide-metal spacing rules on the core |
 | `make layout-png` | the layout picture of the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
+| `make settling-sweep` | settling time on transistors against the revised and conventional predictions over IBIAS at tt and ss_hot, outside CI, into doc/settling-sweep.md |
 
-The project needs `signoff`, the sign-off command installed on the design machine, and ngspice with
-the IHP SG13G2 kit under `PDK_ROOT`. Python packages are in requirements.txt. Only a last line of
+The project needs `signoff`, the sign-off command installed on the design machine, ngspice with
+the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME` (default /opt/orfs/flow). Python packages are in requirements.txt. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending
 list, signoff/pending, which CI prints.
 
@@ -72,10 +85,14 @@ list, signoff/pending, which CI prints.
 | folder | content |
 |---|---|
 | design/ | one hand-written SPICE subcircuit a file, and the stage top gadres.spice |
-| benches/ | ngspice decks and the bench-only next-stage load |
+| benches/ | ngspice decks, the bench-only next-stage load, and the model, logic and sweep command benches |
 | sizing/ | settling models, gm/ID and delay table generators, the sizer |
 | layout/ | the gdstk script of the OTA core, our own rule checks and the layout picture |
-| measure/ | the residue measurement behind the residue bench |
+| measure/ | the residue measurement and the model's parameter extraction |
+| model/ | the real-number SystemVerilog model of the stage and the 10-bit pipeline around it |
+| rtl/ | the correction logic |
+| tb/ | Icarus testbenches of the model and of the correction logic |
+| flow/ | the OpenROAD flow script, design configuration and constraints of the correction logic |
 | tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, plots |
 | signoff/ | the locked limits, the configuration and the pending list |

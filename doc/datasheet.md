@@ -7,8 +7,9 @@ or VREFN as the two comparators decide. The output is 2·Vin − D·Vref with D 
 
 The OTA core is drawn, and every stage figure below is taken with its capacitance extraction inside
 the stage. The other blocks are simulated from their schematics, with junction areas from the kit's
-device cards and estimated wire loads. The source column says which applies. No figure comes from the
-model yet.
+device cards and estimated wire loads. The model rows come from the real-number model, whose
+parameters are simulated on the same netlists, and the logic rows from the correction RTL in Icarus and
+its routed layout. The source column says which applies.
 
 ## Pins
 
@@ -54,33 +55,39 @@ previous residue, references and VCM through 10 Ω, input through 50 Ω. Corners
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0078% | 0.097% (ss_hot) | extracted core, rest schematic |
-| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.033% | tt only | extracted core, rest schematic |
+| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0086% | 0.098% (ss_hot) | extracted core, rest schematic |
+| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.032% | tt only | extracted core, rest schematic |
 | open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | 83.4 dB | 77.6 dB (ss_hot) | extracted core, rest schematic |
 | open-loop DC gain at VCM ± 0.2 V | budget 66 dB | 82.1 dB | 72.1 dB (ss_hot) | extracted core, rest schematic |
 | phase margin, amplify-phase loop (phase_margin) | ≥ 60° | 90.0° | 88.3° (ff_cold) | extracted core, rest schematic |
 | phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | 78.6° | 76.7° (ff_cold) | extracted core, rest schematic |
 | phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | 79.9° | 69.5° (ff_cold) | extracted core, rest schematic |
 | the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | 88.1°, 76.2°, 61.9° (ff_cold) | extracted core, rest schematic |
-| input-referred noise at 85 C, estimate (noise) | ≤ 150 µV rms | 136.7 µV | 140.6 µV (ss, 1.08 V) | extracted core, rest schematic |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | 136.7 µV | 140.6 µV (ss, 1.08 V) | extracted core, rest schematic |
 | +Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_high) | ±50 mV | −18.4 to +19.7 mV | tt only | schematic |
 | −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | −16.6 to +16.5 mV | tt only | schematic |
 | both threshold errors inside the stage (own rows) | ±50 mV | ±0.6 mV | ±2.1 mV (ff_cold) | extracted core, rest schematic |
 | +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −15.7 to +19.3 mV, −20.4 to +18.4 mV | tt only | extracted core, rest schematic |
 | power at 20 MS/s (power) | ≤ 1.5 mW | 1.28 mW | tt only | extracted core, rest schematic |
 | tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.99 ns | 1.36 ns (ss_hot) | schematic |
-| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 102 ps | 65 ps (ff_cold) | extracted core, rest schematic |
+| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 106 ps | 68 ps (ff_cold) | extracted core, rest schematic |
 | reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | extracted core, rest schematic |
-| residue error at 30 MS/s, read at 13.3 ns (settling_30msps, stretch) | ≤ 0.15% of FS | 0.32%, not met | 1.05% (ss_hot), met only at ff_cold (0.060%) | extracted core, rest schematic |
-| model against transistors (model_agreement) | ≤ 0.05% of FS | not built | | model |
-| 10-bit pipeline SNDR on the model (pipeline_sndr, stretch) | ≥ 58 dB | not built | | model |
+| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.0089% | tt only | model, against extracted core and schematics |
+| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | 0.013% | tt only | model |
+| correction logic around the pipeline model, failed checks (logic_bench) | 0 | 0 | no corner | RTL in Icarus |
+| outputs unknown after reset (logic_reset) | 0 | 0 | no corner | RTL in Icarus |
+| setup slack of the routed logic, slow and fast, 5% derate (logic_setup_slack) | ≥ 0 ns | | 37.17 ns (slow) | routed layout, stock OpenROAD flow |
+| hold slack of the routed logic, slow and fast, 5% derate (logic_hold_slack) | ≥ 0 ns | | 0.056 ns (fast) | routed layout, stock OpenROAD flow |
+| routing violations of the logic (logic_route) | 0 | | 0 | routed layout, stock OpenROAD flow |
+| 10-bit pipeline SNDR, this stage's model first, ideal back end (pipeline_sndr, stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
+| residue error at 30 MS/s, read at 13.3 ns (settling_30msps, stretch) | ≤ 0.15% of FS | 0.32%, not met | 1.05% (ss_hot), met only at ff_cold (0.058%) | extracted core, rest schematic |
 
 Every figure in the table comes from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean
-clone of commit 54c5f2b (SIGNOFF OPEN, every failure on the pending list). The gain at VCM ± 0.2 V and
-the reference drop are figures that the ota_ac and residue benches print beside their rows, taken from
-the logs of the same run. The logic rows (logic_bench, logic_reset, logic_setup_slack,
-logic_hold_slack, logic_route) wait for the correction RTL and are pending. The stretch row at
-30 MS/s is missed at four of the five corners. It is printed and gates nothing.
+clone of commit 8aa77aa (SIGNOFF PASS). The gain at VCM ± 0.2 V and the reference drop are figures
+that the ota_ac and residue benches print beside their rows, taken from the logs of the same run. The
+stretch row at 30 MS/s is missed at four of the five corners. It is printed and gates nothing. The
+flow's own `make lvs` fails as installed, so the routed logic is not compared with its netlist, and
+that check stands open on the pending list.
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise bench holds the stage in each phase and runs .noise. The sampled part is the
@@ -102,8 +109,8 @@ an offset. Over the 30 mismatch runs of the same CI run at tt:
 |---|---|---|---|
 | output offset | −0.58 mV | 6.4 mV | −7.0 to +5.8 mV |
 | the same, referred to the stage input | −0.29 mV | 3.2 mV | −3.5 to +2.9 mV |
-| gain error | −0.010% | 0.024% | −0.034 to +0.013% |
-| worst residue error with the offset removed | 0.014% of FS | 0.018% of FS | up to 0.033% of FS |
+| gain error | −0.012% | 0.023% | −0.035 to +0.012% |
+| worst residue error with the offset removed | 0.015% of FS | 0.018% of FS | up to 0.032% of FS |
 | worst residue error with the offset in | 0.23% of FS | 0.50% of FS | up to 0.73% of FS |
 
 Nearly all of the mismatch error is offset. The input pair, the folding sinks and their CMC share
@@ -128,6 +135,79 @@ The whole-stage figure comes from the residue bench and the OTA, boost and bias 
 ota_ac bench at tt, both in the CI run named above. The logic figure is the difference, an estimate. The boost amplifiers draw about three
 times their first budget, because the NMOS-cascode boost amplifiers dominated the amplify-phase noise
 until their tails were raised from 5 to 28 µA.
+
+## Real-number model
+
+model/gadres_stage.sv is a real-number SystemVerilog model of the stage for system simulation, and
+model/gadres_pipeline.sv puts it in front of seven ideal 1.5-bit stages and an ideal 2-bit flash.
+Each conversion samples the input with the kT/C noise of Cs and Cf, picks D with the two comparators
+and their threshold errors, and works out the output at the read time. The output starts from the
+charge that Cf, the parasitics and the next stage's capacitors share when P2 closes, slews at SR
+while the remaining error is above SR/(β·GBW), and then settles with τ = 1/(β·GBW) towards the
+finite-gain value (2·Vin − D·Vref + Vos/β)·T0/(1 + T0), with T0 = A0·β.
+
+The model bench (`model`) takes every parameter from block simulations of the same netlists at the
+same corner, then runs the whole stage on transistors on the residue bench's 13 inputs, in the same
+order and with the same next-stage history, and the model on the same inputs in Icarus, its noise
+off. Both are read 20 ns after P2 rises.
+
+| parameter | block simulation | tt |
+|---|---|---|
+| GBW | loop gain of the amplify-phase loop: crossover β·GBW, and β from the loop gain over the OTA gain at 1 MHz | 1065 Mrad/s (170 MHz) |
+| SR | OTA in its amplify-phase load, input swung through ±0.4 V | 154 V/µs |
+| A0 | OTA with its CMFB and amplify-phase load, at 1 Hz | 83.3 dB |
+| β | as for GBW | 0.440 |
+| offset | OTA held at zero output by a servo | 0 (below 1 µV at nominal) |
+| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | 107 µV rms (124 µV with kT/C) |
+| comparator threshold errors | sub-ADC alone, bisection | −0.2 mV, +0.2 mV |
+
+At tt the model agrees with the transistors within 0.0089% of full scale on those 13 inputs, and its
+own residue error is 0.013%, against 0.0086% on transistors. With its noise on (kT/C of Cs and Cf and
+the amplify-phase noise), a 10-bit pipeline with this stage's model first and an ideal back end
+reaches 60.5 dB SNDR on a coherent sine of 0.39 V amplitude, 1031 cycles in 4096 points.
+
+With the PMOS load replica of the bias generator drawn at twice its width, every current mirrored
+from it halves, the OTA tail among them. That planted fault (half_tail_bias) moves GBW and SR, and
+fails both residue_typical on transistors and the model's own residue row (GBW 669 Mrad/s and SR 82 V/µs, residue error 0.34% on transistors and 0.19% on the model, in the faults check of the same CI run).
+
+## Correction logic
+
+rtl/gadres_correction.sv aligns the codes of the eight 1.5-bit stages and the 2-bit flash of the
+pipeline and adds them with one bit of overlap into 10 bits, Dout = Σ c_k·2^(9−k) + flash with
+c_k = D_k + 1. It registers the codes, delays stage k by 9 − k cycles, and gives a sample on dout 9
+cycles after its first-stage code is registered. Reset is asynchronous and active low, dout is held
+at zero until dout_valid rises on the 10th edge after release, and a code of 2'b11 is read as 2.
+
+| port | width | direction | function |
+|---|---|---|---|
+| clk | 1 | in | conversion clock, 50 ns at 20 MS/s |
+| rst_n | 1 | in | reset, active low, released synchronously to clk |
+| stage_codes | 16 | in | code of stage k in bits [2k−1:2k−2] |
+| flash_code | 2 | in | back-end flash |
+| dout | 10 | out | corrected word |
+| dout_valid | 1 | out | dout holds a whole sample |
+
+The logic bench runs it around the pipeline model with noise on and compares every word with an exact
+reconstruction of the same stage codes, and a second bench checks reset and X propagation. The flow
+bench takes it through the kit's stock OpenROAD flow and times the routed design at the slow
+(1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate: 283 cells, 105 of them flip-flops, in 7245 µm² of cells, with 37.17 ns of setup slack at the slow corner and 0.056 ns of hold slack at the fast corner, and no routing or antenna violation. The flow's
+`make lvs` fails as installed, so the routed logic is not compared with its netlist (signoff/pending).
+
+## Settling sweep
+
+`make settling-sweep` sweeps IBIAS from 12 to 24 µA at tt and ss_hot. At each point the model bench's
+block simulations give GBW, SR and β, and a settling run of the whole stage on transistors times a
+full-scale step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has the table that the
+command wrote. At tt the revised model predicts the measured time within −7 to +6% over the whole
+sweep, where the conventional model is 6 to 20% long. At ss_hot the revised model holds within
+−5 to +4% up to 16 µA, but above that the measured time flattens near 20 ns while both models keep
+falling, and at 20 µA the revised prediction is 2.4 ns (11.5%) short. A slower settling component than
+the single pole of both models appears there, which we have not isolated. The model carries the same
+simplification, so it reads less error than the transistors where settling is slow, as under the
+planted half-tail fault above. At 20 MS/s and ss_hot the residue error 20 ns into P2 still meets the
+specification (see above).
+
+![settling time against IBIAS](img/settling_sweep.png)
 
 ## Layout
 

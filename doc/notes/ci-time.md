@@ -22,3 +22,12 @@ compared the 13 residues read 20 ns into P2.
 8 µV is 0.001% of full scale, against a limit of 0.15% and a worst error of 0.097% at ss_hot. The
 residue bench now sets reltol 1e-3 and a 0.2 ns step limit in its control block, as the threshold
 bench already did. The other benches keep 1e-4.
+
+## With the model, logic and flow benches
+
+`.ci/run` on a clean clone of commit 8aa77aa took 1296 s here, of which `signoff run` spent 1083 s
+on the rows and 182 s on the four faults. Over the rows the residue bench took 3490 CPU seconds, the
+threshold bench 2840, the loop bench 1350, the model bench 130, the flow 72 (on up to two threads)
+and the logic bench 2. The faults run side by side, so the half-tail fault on the model bench set
+their time. The model bench now runs the stage on transistors beside its block simulations, which
+took it from about 120 s to 83 s at tt with the same figures.

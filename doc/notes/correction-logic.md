@@ -52,7 +52,7 @@ The bench also prints, for information only, how many samples differ from an ide
 
 ## Results
 
-Run with `signoff sim build/logic/gadres.toml logic --corner tt --samples 0 --out build/logic/sim` on Icarus 13.0. The same figures came out with Icarus 12.0.
+Run with `signoff sim signoff/gadres.toml logic --corner tt --samples 0` on Icarus 13.0. The same figures came out with Icarus 12.0.
 
 | figure | value | limit |
 | --- | --- | --- |

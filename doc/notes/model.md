@@ -99,7 +99,8 @@ inputs and held levels, noise off, and the pipeline (model/gadres_pipeline.sv) g
 ## Results at tt
 
 Run as `signoff sim signoff/gadres.toml model --corner tt --samples 0` with the extracted core, in
-about 110 s on one core.
+about 85 s. The stage on transistors runs in a second process beside the block simulations, one
+thread each.
 
 | figure | value |
 |---|---|
@@ -116,10 +117,11 @@ The model reads about 40 µV more error than the transistors at full scale. Most
 finite-gain term 1/(A0·β), which the transistors show less of at the read.
 
 With the PMOS load replica in the bias cell doubled in width (every VBP current halved, tail
-included), in a scratch copy of the cells, the same run gave GBW 641 Mrad/s, SR 77 V/µs and
-residue_error_pct_fs 0.248, against 0.336 on transistors. The agreement was 0.087 there, because
-the model underestimates the settling after the largest steps (−0.4 V with the next stage holding
-+0.4 V). We did not chase that further, since the agreement is held at the nominal circuit.
+included), the planted fault half_tail_bias, the faults check of the CI run on commit 8aa77aa gave
+GBW 669 Mrad/s, SR 82 V/µs and residue_error_pct_fs 0.193, against 0.336 on transistors. The agreement
+is 0.143 there, because the transistors settle more slowly than one pole after the largest steps
+(−0.4 V with the next stage holding +0.4 V). The settling sweep shows the same slow part at ss_hot.
+We did not chase it further, since the agreement is held at the nominal circuit.
 
 ## Failures met
 
