@@ -28,6 +28,10 @@ bench already did. The other benches keep 1e-4.
 `.ci/run` on a clean clone of commit 8aa77aa took 1296 s here, of which `signoff run` spent 1083 s
 on the rows and 182 s on the four faults. Over the rows the residue bench took 3490 CPU seconds, the
 threshold bench 2840, the loop bench 1350, the model bench 130, the flow 72 (on up to two threads)
-and the logic bench 2. The faults run side by side, so the half-tail fault on the model bench set
-their time. The model bench now runs the stage on transistors beside its block simulations, which
-took it from about 120 s to 83 s at tt with the same figures.
+and the logic bench 2. The model bench now runs the stage on transistors beside its block
+simulations, which took it from about 120 s to 83 s at tt with the same figures.
+
+`.ci/run` on a clean clone of commit 1686219 took 1263 s: 1027 s on the rows and 204 s on the
+faults. The four faults run side by side on two workers each, so the comparator fault
+(swapped_high_taps, 30 samples of about 13 s) sets their time, and the two half-tail faults finish
+in 84 s.
