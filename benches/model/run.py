@@ -230,6 +230,13 @@ def sndr(outputs, cycles):
     return 10 * math.log10(signal / rest)
 
 
+def block_parameters(folder, header, netlist, bias=None):
+    """Model parameters from the four block simulations, run one after the other in folder."""
+    for name in BLOCKS:
+        ngspice(folder, name, block_deck(name, header, netlist, bias))
+    return extract(folder)
+
+
 def prepare(folder):
     """The run folder, with a .spiceinit that loads the kit's OSDI models."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -252,9 +259,7 @@ def main():
     # process of its own, one thread each.
     with ThreadPoolExecutor(max_workers=1) as pool:
         stage_run = pool.submit(ngspice, folder, "residue", residue_deck(header, netlist))
-        for name in BLOCKS:
-            ngspice(folder, name, block_deck(name, header, netlist))
-        parameters = extract(folder)
+        parameters = block_parameters(folder, header, netlist)
         stage_run.result()
 
     settings, samples = residue.read_samples(folder / residue.SAMPLE_FILE)

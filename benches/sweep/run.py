@@ -2,7 +2,6 @@
 """Settling bench of the sweep: the model bench's block simulations, then a settling run of the stage."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -11,27 +10,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import run as model_bench  # noqa: E402
-from measure.model_params import ParameterError, extract  # noqa: E402
+from measure.model_params import ParameterError, read_figures  # noqa: E402
 from sizing import settling  # noqa: E402
 from sizing.spice import SpiceError  # noqa: E402
 
 ERROR = 7.3e-4
-FIGURE = re.compile(r"^(settle_ns|step_v)\s*=\s*(\S+)\s*$")
-
-
-def read_settling(log):
-    found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise model_bench.BenchError(f"{log}: unparsed: {line.strip()}") from None
-    missing = [name for name in ("settle_ns", "step_v") if name not in found]
-    if missing:
-        raise model_bench.BenchError(f"{log}: no {', '.join(missing)}")
-    return found
 
 
 def predictions(step, beta, gbw, slew_rate):
@@ -49,15 +32,12 @@ def main():
     bias = model_bench.bias_current()
     model_bench.prepare(folder)
 
-    # block simulations, as for the model
-    for name in model_bench.BLOCKS:
-        model_bench.ngspice(folder, name, model_bench.block_deck(name, header, netlist, bias))
-    parameters = extract(folder)
+    parameters = model_bench.block_parameters(folder, header, netlist, bias)
 
     # settling of the stage on transistors
     deck = model_bench.deck_text(ROOT / "benches" / "sweep" / "settling.sp", header, netlist, bias)
     log = model_bench.ngspice(folder, "settling", deck)
-    measured = read_settling(log)
+    measured = read_figures(log, ["settle_ns", "step_v"])
 
     revised, conventional = predictions(measured["step_v"], parameters.beta, parameters.gbw,
                                         parameters.slew_rate)

@@ -118,8 +118,8 @@ end
 
 * no figures if a step was not found
 if misses eq 0
-  echo "settle_ns = $&worst"
-  echo "step_v = $&largest"
+  echo "figure settle_ns = $&worst"
+  echo "figure step_v = $&largest"
 else
   echo "settling not measured in $&misses steps"
 end
