@@ -8,6 +8,7 @@
 .include benches/nextstage.spice
 
 .param vdd=1.2
+.param ibias=20u
 .csparam vddc={vdd}
 
 * supplies and references
@@ -18,7 +19,7 @@ Vrefp refpsource 0 {vdd/2 + 0.2}
 Rrefp refpsource vrefp 10
 Vrefn refnsource 0 {vdd/2 - 0.2}
 Rrefn refnsource vrefn 10
-Ibias 0 ibias 20u
+Ibias 0 ibias {ibias}
 Ribias ibias 0 1meg
 Vinp inpsource 0 {vdd/2}
 Rinp inpsource vinp 50

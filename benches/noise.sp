@@ -6,6 +6,7 @@ gadres noise bench: amplify-phase .noise plus the charge sampled in P1, input-re
 * The amplify part is the output noise in P2 divided by the stage gain of two.
 
 .param vdd=1.2
+.param ibias=20u
 .param fmin=1k fmax=20g
 
 .include benches/nextstage.spice
@@ -18,7 +19,7 @@ VREFPS vrefps 0 {vdd/2+0.2}
 RREFP vrefps vrefp 10
 VREFNS vrefns 0 {vdd/2-0.2}
 RREFN vrefns vrefn 10
-IBIAS vdd ibias 20u
+IBIAS vdd ibias {ibias}
 RBIAS vdd ibias 1meg
 VINPS vinps 0 {vdd/2} ac 0
 RINP vinps vinp 50

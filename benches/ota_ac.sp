@@ -6,6 +6,7 @@
 .include design/bias.spice
 
 .param vdd=1.2
+.param ibias=20u
 .csparam vddc={vdd}
 
 * supplies and references
@@ -15,7 +16,7 @@ Vddboost vddboost vdd 0
 Vddbias vddbias vdd 0
 Vcm vcmsource 0 {vdd/2}
 Rcm vcmsource vcm 10
-Ibias 0 ibias 20u
+Ibias 0 ibias {ibias}
 Ribias ibias 0 1meg
 
 * clocks held in the P2 state

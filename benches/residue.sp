@@ -1,6 +1,10 @@
 gadres residue bench: whole stage from a supply ramp, inputs across full scale
 
-.param fs=20e6 tamp=20e-9
+.param fs=20e6
+* read at 0.8 of the half period
+.param tamp={0.4/fs}
+* bias current at 1 uA per MS/s
+.param ibias={fs*1e-12}
 .param per={1/fs} half={per/2}
 .param vcm={vdd/2}
 .param warm=8 inputs=13
@@ -19,7 +23,7 @@ RREFP vrefps vrefp 10
 RREFN vrefns vrefn 10
 
 * bias current, 1 Mohm beside the source
-IBIAS vdd ibias 20u
+IBIAS vdd ibias {ibias}
 RBIAS vdd ibias 1meg
 
 * clocks, 0.2 ns edges through 50 ohm
@@ -70,6 +74,7 @@ XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
 .csparam vddv={vdd}
 .csparam halfvdd={vdd/2}
 .csparam fsv={fs}
+.csparam ibiasv={ibias}
 .csparam ncyc={warm+inputs}
 .csparam first={warm}
 
@@ -139,7 +144,7 @@ meas tran irefp avg i(vrefps) from=$&tfrom to=$&tstop
 meas tran irefn avg i(vrefns) from=$&tfrom to=$&tstop
 meas tran icm avg i(vcms) from=$&tfrom to=$&tstop
 meas tran vbias avg v(ibias) from=$&tfrom to=$&tstop
-let pmw = -1e3*(vddv*isup + (vddv/2+0.2)*irefp + (vddv/2-0.2)*irefn + (vddv/2)*icm) + 1e3*20e-6*vbias
+let pmw = -1e3*(vddv*isup + (vddv/2+0.2)*irefp + (vddv/2-0.2)*irefn + (vddv/2)*icm) + 1e3*ibiasv*vbias
 echo "power_mw = $&pmw"
 .endc
 .end

@@ -4,6 +4,7 @@ gadres threshold bench: comparator thresholds inside the stage
 .include benches/nextstage.spice
 
 .csparam supply={vdd}
+.param ibias=20u
 
 * supply, references and bias
 VSUP vdd 0 {vdd}
@@ -13,7 +14,7 @@ VREFPS vrefps 0 {vdd/2 + 0.2}
 RREFP vrefps vrefp 10
 VREFNS vrefns 0 {vdd/2 - 0.2}
 RREFN vrefns vrefn 10
-IBIAS vdd ibias 20u
+IBIAS vdd ibias {ibias}
 RBIAS vdd ibias 1meg
 
 * input, stepped in the amplify phase by the search

@@ -5,10 +5,11 @@ gadres tracking bench: charge on Cs and Cf after a full-scale input jump in P1
 * path (source, input gate, capacitor, top-plate gate, VCMI) is in the time constant.
 
 .param vdd=1.2
+.param ibias=20u
 .param jump=0.8
 
 VSUP vdd 0 {vdd}
-IBIAS vdd ibias 20u
+IBIAS vdd ibias {ibias}
 RBIAS vdd ibias 1meg
 VCMS vcms 0 {vdd/2}
 RCM vcms vcm 10
