@@ -13,8 +13,10 @@ tables:
 	$(PYTHON) -m sizing.tables --out build/tables
 	$(PYTHON) -m sizing.delay_table --out build/tables
 
+# 20 MS/s and 30 MS/s: 0.8 of the half period less 0.5 ns for the sub-DAC switch
 size:
 	$(PYTHON) -m sizing.sizer --ts 19.5e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
+	$(PYTHON) -m sizing.sizer --ts 12.8e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
 
 sim: layout
 	signoff sim signoff/gadres.toml residue --corner tt --samples 0

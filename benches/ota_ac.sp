@@ -116,6 +116,11 @@ alter vtarget dc=0.4
 ac dec 20 1 10
 let gain_high_db = db((v(outp) - v(outn))/v(diff))[0]
 echo "gain_high_db = $&gain_high_db"
+let gain_ends_db = gain_low_db
+if gain_high_db < gain_low_db
+  let gain_ends_db = gain_high_db
+end
+echo "gain_ends_db = $&gain_ends_db"
 .endc
 
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Correction logic through the stock ORFS flow, and its routed timing and DRC figures
+# Correction logic through the stock ORFS flow, and its routed timing, DRC and LVS figures
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -21,9 +21,10 @@ fail() {
 }
 
 # Flow
-# The flow's `make lvs` fails as installed, so we stop after the final report. Old results
-# are removed first, or make would take them for current ones.
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+# The flow's `make lvs` compares nothing on this platform (it writes "LVS not supported on
+# this platform" and exits 0), so we stop after the final report and run the kit's deck from
+# flow/lvs.sh. Old results are removed first, or make would take them for current ones.
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/lvs"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     >"$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
@@ -62,6 +63,11 @@ router_count=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -n 1 
   fail "no violation count in $route_log"
 [[ $router_count == "$drc" ]] || fail "router counts $router_count violations, its report $drc"
 
+# Layout versus schematic
+lvs_line=$("$root/flow/lvs.sh" "$work") || fail "LVS did not run, see $work/lvs"
+[[ $lvs_line =~ ^lvs_mismatches\ =\ ([0-9]+)$ ]] || fail "unreadable LVS figure: $lvs_line"
+lvs=${BASH_REMATCH[1]}
+
 # Figures
 names=(setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns
   antenna_violations cells area_um2)
@@ -81,3 +87,4 @@ echo "drc_violations = $drc"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $((drc + figure[antenna_violations]))"
+echo "lvs_mismatches = $lvs"

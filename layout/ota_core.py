@@ -9,19 +9,19 @@ import gdstk
 
 # devices of design/ota_core.spice: kind, w and l (um), ng, drain, gate, source, bulk
 DEVICES = {
-    "Xtail": ("pmos", 184, 0.5, 24, "TAIL", "VBP", "VDD", "VDD"),
-    "Xinp": ("pmos", 144, 0.2, 12, "XN", "INP", "TAIL", "TAIL"),
-    "Xinn": ("pmos", 144, 0.2, 12, "XP", "INN", "TAIL", "TAIL"),
-    "Xsinkp": ("nmos", 91, 1, 26, "XP", "VBN", "VSS", "VSS"),
-    "Xsinkn": ("nmos", 91, 1, 26, "XN", "VBN", "VSS", "VSS"),
-    "Xcmcp": ("nmos", 31.5, 1, 9, "XP", "CMC", "VSS", "VSS"),
-    "Xcmcn": ("nmos", 31.5, 1, 9, "XN", "CMC", "VSS", "VSS"),
-    "Xcasnp": ("nmos", 64, 0.3, 8, "OUTP", "GXP", "XP", "VSS"),
-    "Xcasnn": ("nmos", 64, 0.3, 8, "OUTN", "GXN", "XN", "VSS"),
-    "Xcaspp": ("pmos", 80, 0.2, 8, "OUTP", "GYP", "YP", "VDD"),
-    "Xcaspn": ("pmos", 80, 0.2, 8, "OUTN", "GYN", "YN", "VDD"),
-    "Xloadp": ("pmos", 92, 0.5, 12, "YP", "VBP", "VDD", "VDD"),
-    "Xloadn": ("pmos", 92, 0.5, 12, "YN", "VBP", "VDD", "VDD"),
+    "Xtail": ("pmos", 345, 0.5, 45, "TAIL", "VBP", "VDD", "VDD"),
+    "Xinp": ("pmos", 270, 0.2, 20, "XN", "INP", "TAIL", "TAIL"),
+    "Xinn": ("pmos", 270, 0.2, 20, "XP", "INN", "TAIL", "TAIL"),
+    "Xsinkp": ("nmos", 154, 1, 44, "XP", "VBN", "VSS", "VSS"),
+    "Xsinkn": ("nmos", 154, 1, 44, "XN", "VBN", "VSS", "VSS"),
+    "Xcmcp": ("nmos", 49, 1, 14, "XP", "CMC", "VSS", "VSS"),
+    "Xcmcn": ("nmos", 49, 1, 14, "XN", "CMC", "VSS", "VSS"),
+    "Xcasnp": ("nmos", 96, 0.3, 12, "OUTP", "GXP", "XP", "VSS"),
+    "Xcasnn": ("nmos", 96, 0.3, 12, "OUTN", "GXN", "XN", "VSS"),
+    "Xcaspp": ("pmos", 120, 0.2, 12, "OUTP", "GYP", "YP", "VDD"),
+    "Xcaspn": ("pmos", 120, 0.2, 12, "OUTN", "GYN", "YN", "VDD"),
+    "Xloadp": ("pmos", 138, 0.5, 18, "YP", "VBP", "VDD", "VDD"),
+    "Xloadn": ("pmos", 138, 0.5, 18, "YN", "VBP", "VDD", "VDD"),
 }
 
 # Layout only: one input finger with every terminal on TAIL, which LVS drops.
@@ -47,9 +47,10 @@ VIA1_PITCH = 0.41
 VIA2_PITCH = 0.48
 TRUNK_SPACE = 0.6
 
-# Line widths in um. We keep wide lines at 0.4 mA per um or less: the tail and
-# each sink row carry about 330 uA, and VDD both the tail and the loads.
-WIDTH = {"VDD": 1.5, "VSS": 1.5, "TAIL": 1.2, "XP": 1.0, "XN": 1.0, "YP": 1.0, "YN": 1.0,
+# Line widths in um. We keep wide lines at 0.4 mA per um or less: at 30 uA of
+# IBIAS the tail carries about 600 uA, each sink row 500 uA, and VDD both the
+# tail and the loads, fed from both sides.
+WIDTH = {"VDD": 2.0, "VSS": 2.0, "TAIL": 1.6, "XP": 1.0, "XN": 1.0, "YP": 1.0, "YN": 1.0,
          "OUTP": 1.0, "OUTN": 1.0}
 GATE_WIDTH = 0.5
 
