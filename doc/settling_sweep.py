@@ -5,6 +5,7 @@ generated files: rerun `make settling-sweep` to remake them.
 """
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -14,8 +15,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-FIGURES = ("ibias_ua", "settle_ns", "step_v", "revised_ns", "conventional_ns", "gbw_mrad_s",
-           "sr_v_us", "beta", "a0_db")
+FIGURES = ("ibias_ua", "settle_ns", "step_v", "revised_ns", "conventional_ns", "revised_loop_ns",
+           "conventional_loop_ns", "loop_crossover_mhz", "gbw_mrad_s", "sr_v_us", "beta", "a0_db")
+# predictions against the measured time: (figure, column heading)
+PREDICTIONS = (("revised_ns", "revised"), ("conventional_ns", "conventional"),
+               ("revised_loop_ns", "revised, loop"), ("conventional_loop_ns", "conventional, loop"))
 LINE = re.compile(r"^([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -95,8 +99,18 @@ def write_report(results, failures, corners, command, out, plot):
         "- revised: Vstep/SR + (n − 1)/(β·GBW), or n/(β·GBW) for a step too small to slew",
         "- conventional: Vstep/SR + n/(β·GBW)",
         "",
-        "with n = ln(1/0.00073) = 7.22. The measured time also holds the delay of the sub-DAC switch",
-        "enables after P2 rises, about 0.5 ns, which neither model carries.",
+        "with n = ln(1/0.00073) = 7.22. The columns marked \"loop\" put 2π·fc in place of β·GBW,",
+        "where fc is the differential crossover of the loop bench (benches/loop.sp) run at the same",
+        "corner and bench current. The sweep feeds IBIAS to that deck from VDD as the settling deck does;",
+        "the loop bench as signoff runs it draws IBIAS into ground and reads its crossover at about 1 µA",
+        "less at 20 µA. β·GBW is the crossover of the model bench's own loop deck, so the two differ only",
+        "where the two decks do.",
+        "",
+        "The measured time also holds what neither model carries: the delay of PH2 and of the sub-DAC",
+        "enables after P2 rises, about 0.5 ns, and the swing of the output in the non-overlap before P2.",
+        "There the output reset has opened while the loop is still open, and the charge of the",
+        "bottom-plate switches stands on the summing nodes, so that a full-scale step starts from the",
+        "far side of zero (doc/notes/ss-hot-settling.md).",
         "",
     ]
     for corner in corners:
@@ -106,19 +120,32 @@ def write_report(results, failures, corners, command, out, plot):
             lines += ["No point of this corner was measured.", ""]
             continue
         lines += [
-            "| IBIAS (µA) | GBW (MHz) | SR (V/µs) | β | DC gain (dB) | step (V) | measured (ns) |"
-            " revised (ns) | conventional (ns) | revised error | conventional error |",
-            "|---|---|---|---|---|---|---|---|---|---|---|",
+            "| IBIAS (µA) | GBW (MHz) | β | β·GBW/2π (MHz) | loop fc (MHz) | SR (V/µs) |"
+            " DC gain (dB) | step (V) |",
+            "|---|---|---|---|---|---|---|---|",
         ]
         for bias in sorted(rows):
             row = rows[bias]
-            revised = 100 * (row["revised_ns"] / row["settle_ns"] - 1)
-            conventional = 100 * (row["conventional_ns"] / row["settle_ns"] - 1)
+            gbw_mhz = row["gbw_mrad_s"] / (2 * math.pi)
             lines.append(
-                f"| {bias:g} | {row['gbw_mrad_s'] / 6.2832:.1f} | {row['sr_v_us']:.0f} |"
-                f" {row['beta']:.3f} | {row['a0_db']:.1f} | {row['step_v']:.3f} |"
-                f" {row['settle_ns']:.2f} | {row['revised_ns']:.2f} | {row['conventional_ns']:.2f} |"
-                f" {revised:+.1f}% | {conventional:+.1f}% |")
+                f"| {bias:g} | {gbw_mhz:.1f} | {row['beta']:.3f} | {row['beta'] * gbw_mhz:.1f} |"
+                f" {row['loop_crossover_mhz']:.1f} | {row['sr_v_us']:.0f} | {row['a0_db']:.1f} |"
+                f" {row['step_v']:.3f} |")
+        lines += [
+            "",
+            "| IBIAS (µA) | measured (ns) | "
+            + " | ".join(f"{heading} (ns)" for _, heading in PREDICTIONS) + " | "
+            + " | ".join(f"{heading} error" for _, heading in PREDICTIONS) + " |",
+            "|---|---|" + "---|" * (2 * len(PREDICTIONS)),
+        ]
+        for bias in sorted(rows):
+            row = rows[bias]
+            times = [row[name] for name, _ in PREDICTIONS]
+            errors = [100 * (time / row["settle_ns"] - 1) for time in times]
+            lines.append(
+                f"| {bias:g} | {row['settle_ns']:.2f} | "
+                + " | ".join(f"{time:.2f}" for time in times) + " | "
+                + " | ".join(f"{error:+.1f}%" for error in errors) + " |")
         lines.append("")
     lines += ["## Failed points", ""]
     if failures:
@@ -141,6 +168,8 @@ def draw(results, corners, plot):
                   label=f"{corner}, transistors")
         axes.plot(biases, [rows[b]["revised_ns"] for b in biases], "-", color=colour,
                   label=f"{corner}, revised model")
+        axes.plot(biases, [rows[b]["revised_loop_ns"] for b in biases], ":", color=colour,
+                  label=f"{corner}, revised model, loop fc")
         axes.plot(biases, [rows[b]["conventional_ns"] for b in biases], "--", color=colour,
                   label=f"{corner}, conventional model")
     axes.set_xlabel("IBIAS (µA)")

@@ -22,6 +22,9 @@ settle_ns = 18.3
 step_v = 0.4
 revised_ns = 18.4
 conventional_ns = 20.8
+revised_loop_ns = 18.6
+conventional_loop_ns = 21.0
+loop_crossover_mhz = 64.5
 gbw_mrad_s = 926
 sr_v_us = 126
 beta = 0.441
@@ -51,7 +54,57 @@ def test_small_step_never_slews():
     assert conventional > revised
 
 
+# the loop bench inside the sweep
+def test_loop_deck_takes_our_cells_current_and_feed():
+    bench = load_bench()
+    text = bench.loop_deck("/run/header.spice", "/run/cells.spice", 1.4e-5)
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
+    assert ".include design/" not in text
+    assert ".param vdd=" not in text
+    assert ".param ibias=1.4e-05\n" in text
+    assert bench.SUPPLY_FEED in text and bench.GROUND_FEED not in text
+    assert text.count('echo "figure diff_crossover_hz = $&diff_crossover_hz"') == 1
+
+
+def test_loop_deck_fed_from_the_supply_stays_so(tmp_path, monkeypatch):
+    bench = load_bench()
+    deck = tmp_path / "loop.sp"
+    deck.write_text(bench.LOOP_DECK.read_text().replace(bench.GROUND_FEED, bench.SUPPLY_FEED))
+    monkeypatch.setattr(bench, "LOOP_DECK", deck)
+    assert bench.SUPPLY_FEED in bench.loop_deck("h", "n", None)
+
+
+def test_loop_deck_without_its_crossover_fails(tmp_path, monkeypatch):
+    bench = load_bench()
+    deck = tmp_path / "loop.sp"
+    deck.write_text(bench.LOOP_DECK.read_text().replace(bench.DIFF_LOOP, ""))
+    monkeypatch.setattr(bench, "LOOP_DECK", deck)
+    with pytest.raises(bench.model_bench.BenchError, match="no 'let pm_deg"):
+        bench.loop_deck("h", "n", None)
+
+
+def test_failed_crossover_measure_is_refused(tmp_path, monkeypatch):
+    bench = load_bench()
+    log = tmp_path / "loop_bench.log"
+    log.write_text("figure diff_crossover_hz = 0\n")
+    monkeypatch.setattr(bench.model_bench, "ngspice", lambda folder, name, text: log)
+    with pytest.raises(bench.model_bench.BenchError, match="never crosses"):
+        bench.loop_crossover(tmp_path, "h", "n", None)
+
+
 # report
+def test_report_prints_both_predictions(tmp_path):
+    write_run(tmp_path, "tt_ibias_1.6e-05", GOOD)
+    results, failures = settling_sweep.collect(tmp_path, ["tt"], [16e-6])
+    out = tmp_path / "sweep.md"
+    settling_sweep.write_report(results, failures, ["tt"], "make settling-sweep", out,
+                                tmp_path / "sweep.png")
+    text = out.read_text()
+    # beta * GBW / 2 pi = 0.441 * 147.4 MHz
+    assert "| 16 | 147.4 | 0.441 | 65.0 | 64.5 | 126 | 83.5 | 0.400 |" in text
+    assert "| 16 | 18.30 | 18.40 | 20.80 | 18.60 | 21.00 | +0.5% | +13.7% | +1.6% | +14.8% |" in text
+
+
 def test_failed_and_missing_points_are_listed(tmp_path):
     write_run(tmp_path, "tt_ibias_1.6e-05", GOOD)
     write_run(tmp_path, "tt_ibias_1.8e-05", "settling: ngspice settling.sp exited with 1\n")

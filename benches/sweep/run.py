@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling bench of the sweep: the model bench's block simulations, then a settling run of the stage."""
+"""Settling bench of the sweep: block simulations, the loop bench and a settling run of the stage."""
 
 import math
 import sys
@@ -15,6 +15,16 @@ from sizing import settling  # noqa: E402
 from sizing.spice import SpiceError  # noqa: E402
 
 ERROR = 7.3e-4
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+LOOP_CELLS = ("ota_core", "ota_boost", "cmfb", "bias", "sampler")
+
+# The loop bench draws IBIAS into ground beside 1 Mohm to ground, the stage benches push it in from
+# VDD beside 1 Mohm to VDD: about 1.1 uA less at 20 uA, which put its crossover 4% below beta*GBW
+# at tt and ss_hot. The sweep feeds the loop deck as the settling deck does, so that both read
+# one current.
+GROUND_FEED = "Ibias 0 ibias {ibias}\nRibias ibias 0 1meg\n"
+SUPPLY_FEED = "Ibias vdd ibias {ibias}\nRibias vdd ibias 1meg\n"
+DIFF_LOOP = "let pm_deg = 180 + diff_phase_deg\n"
 
 
 def predictions(step, beta, gbw, slew_rate):
@@ -25,6 +35,34 @@ def predictions(step, beta, gbw, slew_rate):
     revised = settling.slewing_time_revised(step, beta, veff, gbw) + small
     conventional = settling.slewing_time_conventional(step, veff, gbw) + small
     return revised, conventional
+
+
+def loop_deck(header, netlist, bias=None):
+    """benches/loop.sp with our header and cells, the bias current of the settling deck, and its
+    differential crossover printed as a figure."""
+    text = LOOP_DECK.read_text()
+    first, *rest = (f".include design/{cell}.spice\n" for cell in LOOP_CELLS)
+    replacements = [(first, f".include {header}\n.include {netlist}\n")]
+    replacements += [(line, "") for line in rest]
+    replacements += [
+        (".include benches/nextstage.spice\n", f".include {ROOT}/benches/nextstage.spice\n"),
+        (".param vdd=1.2\n", ""),
+        (DIFF_LOOP, DIFF_LOOP + 'echo "figure diff_crossover_hz = $&diff_crossover_hz"\n'),
+    ]
+    if bias is not None:
+        replacements.append((".param ibias=20u\n", f".param ibias={bias:.6g}\n"))
+    if GROUND_FEED in text:
+        replacements.append((GROUND_FEED, SUPPLY_FEED))
+    return model_bench.substitute(text, replacements, LOOP_DECK)
+
+
+def loop_crossover(folder, header, netlist, bias=None):
+    """Differential crossover of the loop bench in Hz. Its deck leaves 0 where the measure failed."""
+    log = model_bench.ngspice(folder, "loop_bench", loop_deck(header, netlist, bias))
+    crossover = read_figures(log, ["diff_crossover_hz"])["diff_crossover_hz"]
+    if crossover <= 0:
+        raise model_bench.BenchError(f"{log}: the loop gain never crosses 1")
+    return crossover
 
 
 def main():
@@ -41,12 +79,21 @@ def main():
 
     revised, conventional = predictions(measured["step_v"], parameters.beta, parameters.gbw,
                                         parameters.slew_rate)
+
+    # the same with beta*GBW replaced by the loop bench's own crossover
+    crossover = loop_crossover(folder, header, netlist, bias)
+    revised_loop, conventional_loop = predictions(
+        measured["step_v"], parameters.beta, 2 * math.pi * crossover / parameters.beta,
+        parameters.slew_rate)
     figures = {
         "ibias_ua": 1e6 * (bias if bias is not None else 20e-6),
         "settle_ns": measured["settle_ns"],
         "step_v": measured["step_v"],
         "revised_ns": 1e9 * revised,
         "conventional_ns": 1e9 * conventional,
+        "revised_loop_ns": 1e9 * revised_loop,
+        "conventional_loop_ns": 1e9 * conventional_loop,
+        "loop_crossover_mhz": crossover / 1e6,
         "gbw_mrad_s": parameters.gbw / 1e6,
         "sr_v_us": parameters.slew_rate / 1e6,
         "beta": parameters.beta,

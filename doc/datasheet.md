@@ -201,10 +201,14 @@ full-scale step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has 
 command wrote. At tt the revised model predicts the measured time within −7 to +6% over the whole
 sweep, where the conventional model is 6 to 20% long. At ss_hot the revised model holds within
 −5 to +4% up to 16 µA, but above that the measured time flattens near 20 ns while both models keep
-falling, and at 20 µA the revised prediction is 2.4 ns (11.5%) short. A slower settling component than
-the single pole of both models appears there, which we have not isolated. The model carries the same
-simplification, so it reads less error than the transistors where settling is slow, as under the
-planted half-tail fault above. At 20 MS/s and ss_hot the residue error 20 ns into P2 still meets the
+falling, and at 20 µA the revised prediction is 2.4 ns (11.5%) short. There is no slower settling
+component: a probe of the residue bench at ss_hot and 20 µA (doc/notes/ss-hot-settling.md, commit
+b4b3dad) shows the error falling as one exponential of 2.76 ns from 6 ns to the read, 9% slower than
+the loop's crossover at the same current. What both models miss lies at the start of P2. In the
+non-overlap the output reset is open while the loop is not yet closed, and the output runs open loop
+to the far side of zero (+0.40 V before a −0.4 V residue), so the OTA covers about 0.86 V, and it
+then slews at 105 V/µs where the block's SR is 149 V/µs. The stage model carries neither, so it reads
+less error than the transistors after the largest steps, as under the planted half-tail fault above. At 20 MS/s and ss_hot the residue error 20 ns into P2 still meets the
 specification (see above).
 
 ![settling time against IBIAS](img/settling_sweep.png)

@@ -119,9 +119,15 @@ finite-gain term 1/(A0·β), which the transistors show less of at the read.
 With the PMOS load replica in the bias cell doubled in width (every VBP current halved, tail
 included), the planted fault half_tail_bias, the faults check of the CI run on commit 8aa77aa gave
 GBW 669 Mrad/s, SR 82 V/µs and residue_error_pct_fs 0.193, against 0.336 on transistors. The agreement
-is 0.143 there, because the transistors settle more slowly than one pole after the largest steps
-(−0.4 V with the next stage holding +0.4 V). The settling sweep shows the same slow part at ss_hot.
-We did not chase it further, since the agreement is held at the nominal circuit.
+is 0.143 there, because the transistors settle more slowly than the model after the largest steps
+(−0.4 V with the next stage holding +0.4 V). The probe of doc/notes/ss-hot-settling.md (commit
+b4b3dad, nominal bias) shows where the circuit leaves the model at the start of P2: in the
+non-overlap before P2 the output reset is open while the loop is not yet closed, and the charge of
+the input switches on the summing nodes (−159 mV at ss_hot) drives the output open loop to +0.40 V,
+on the far side of zero from a −0.4 V residue. The OTA then covers about 0.86 V, not the 0.47 V that
+the model's charge sharing gives, and slews at 105 V/µs where the model takes the block's 149 V/µs.
+After 6 ns the transistors settle as one exponential (2.76 ns at ss_hot, 1.97 ns at tt), with no
+slower component. The model carries neither the non-overlap swing nor the lower in-stage slew rate.
 
 ## Failures met
 
