@@ -19,8 +19,8 @@ Vrefp refpsource 0 {vdd/2 + 0.2}
 Rrefp refpsource vrefp 10
 Vrefn refnsource 0 {vdd/2 - 0.2}
 Rrefn refnsource vrefn 10
-Ibias 0 ibias {ibias}
-Ribias ibias 0 1meg
+Ibias vdd ibias {ibias}
+Ribias vdd ibias 1meg
 Vinp inpsource 0 {vdd/2}
 Rinp inpsource vinp 50
 Vinn innsource 0 {vdd/2}
@@ -115,7 +115,10 @@ let diff_crossover_hz = 0
 let diff_phase_deg = -180
 meas ac diff_crossover_hz when tmag=1 fall=1
 meas ac diff_phase_deg find tph when tmag=1 fall=1
+* cph unwraps from 10 kHz, where some corners start a whole turn away, so each
+* margin is folded into -180 to 180 degrees
 let pm_deg = 180 + diff_phase_deg
+let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
 
 * boost loops, P2, each broken at its cascode gate
 alter vgxp acmag = 1
@@ -137,6 +140,7 @@ let boost_xp_phase_deg = -180
 meas ac boost_xp_crossover_hz when tmag=1 fall=1
 meas ac boost_xp_phase_deg find tph when tmag=1 fall=1
 let boost_pm_xp_deg = 180 + boost_xp_phase_deg
+let boost_pm_xp_deg = boost_pm_xp_deg - 360*floor((boost_pm_xp_deg + 180)/360)
 
 alter vgxn acmag = 1
 ac dec 40 10k 10g
@@ -157,6 +161,7 @@ let boost_xn_phase_deg = -180
 meas ac boost_xn_crossover_hz when tmag=1 fall=1
 meas ac boost_xn_phase_deg find tph when tmag=1 fall=1
 let boost_pm_xn_deg = 180 + boost_xn_phase_deg
+let boost_pm_xn_deg = boost_pm_xn_deg - 360*floor((boost_pm_xn_deg + 180)/360)
 
 alter vgyp acmag = 1
 ac dec 40 10k 10g
@@ -177,6 +182,7 @@ let boost_yp_phase_deg = -180
 meas ac boost_yp_crossover_hz when tmag=1 fall=1
 meas ac boost_yp_phase_deg find tph when tmag=1 fall=1
 let boost_pm_yp_deg = 180 + boost_yp_phase_deg
+let boost_pm_yp_deg = boost_pm_yp_deg - 360*floor((boost_pm_yp_deg + 180)/360)
 
 alter vgyn acmag = 1
 ac dec 40 10k 10g
@@ -197,6 +203,7 @@ let boost_yn_phase_deg = -180
 meas ac boost_yn_crossover_hz when tmag=1 fall=1
 meas ac boost_yn_phase_deg find tph when tmag=1 fall=1
 let boost_pm_yn_deg = 180 + boost_yn_phase_deg
+let boost_pm_yn_deg = boost_pm_yn_deg - 360*floor((boost_pm_yn_deg + 180)/360)
 
 * common-mode loop, P2
 alter vcmc acmag = 1
@@ -218,6 +225,7 @@ let cm_p2_phase_deg = -180
 meas ac cm_p2_crossover_hz when tmag=1 fall=1
 meas ac cm_p2_phase_deg find tph when tmag=1 fall=1
 let cm_pm_p2_deg = 180 + cm_p2_phase_deg
+let cm_pm_p2_deg = cm_pm_p2_deg - 360*floor((cm_pm_p2_deg + 180)/360)
 
 * common-mode loop, P1
 alter vph1 dc = $&vddc
@@ -247,6 +255,7 @@ let cm_p1_phase_deg = -180
 meas ac cm_p1_crossover_hz when tmag=1 fall=1
 meas ac cm_p1_phase_deg find tph when tmag=1 fall=1
 let cm_pm_p1_deg = 180 + cm_p1_phase_deg
+let cm_pm_p1_deg = cm_pm_p1_deg - 360*floor((cm_pm_p1_deg + 180)/360)
 
 * summary, each result read from the plot that made it
 let pm_deg = ac2.pm_deg

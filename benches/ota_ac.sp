@@ -16,8 +16,8 @@ Vddboost vddboost vdd 0
 Vddbias vddbias vdd 0
 Vcm vcmsource 0 {vdd/2}
 Rcm vcmsource vcm 10
-Ibias 0 ibias {ibias}
-Ribias ibias 0 1meg
+Ibias vdd ibias {ibias}
+Ribias vdd ibias 1meg
 
 * clocks held in the P2 state
 Vph2 ph2 0 {vdd}
@@ -81,7 +81,7 @@ Vnext vnext 0 {vdd/2 - 0.15}
 
 .control
 set num_threads=1
-save outp outn diff vcm vddota#branch vddboost#branch vddbias#branch
+save outp outn diff vcm vx vy xota.tail vddota#branch vddboost#branch vddbias#branch
 
 * power and operating point at output CM = VCM
 op
@@ -93,6 +93,13 @@ echo "power_mw = $&power_mw"
 echo "boost_power_mw = $&boost_power_mw"
 echo "bias_power_mw = $&bias_power_mw"
 echo "output_cm_mv = $&output_cm_mv"
+* cascode levels and the tail's drop, which must not grow with IBIAS
+let vx_v = v(vx)
+let vy_drop_v = $&vddc - v(vy)
+let tail_drop_v = $&vddc - v(xota.tail)
+echo "vx_v = $&vx_v"
+echo "vy_drop_v = $&vy_drop_v"
+echo "tail_drop_v = $&tail_drop_v"
 
 * gain at VCM
 ac dec 20 1 10g
@@ -108,19 +115,44 @@ echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 
 * gain at the swing ends
+* An operating point that fails falls back to a transient one, which once came back here with
+* the outputs railed and a gain of 21 dB. A point whose output difference misses its target by
+* 10 mV or more prints no gain.
 alter vtarget dc=-0.4
+op
+let low_miss_mv = 1e3*abs(v(outp) - v(outn) + 0.4)
+set low_miss = "$&low_miss_mv"
 ac dec 20 1 10
 let gain_low_db = db((v(outp) - v(outn))/v(diff))[0]
-echo "gain_low_db = $&gain_low_db"
+set gain_low = "$&gain_low_db"
 alter vtarget dc=0.4
+op
+let high_miss_mv = 1e3*abs(v(outp) - v(outn) - 0.4)
+set high_miss = "$&high_miss_mv"
 ac dec 20 1 10
 let gain_high_db = db((v(outp) - v(outn))/v(diff))[0]
-echo "gain_high_db = $&gain_high_db"
-let gain_ends_db = gain_low_db
-if gain_high_db < gain_low_db
-  let gain_ends_db = gain_high_db
+
+if $low_miss < 10
+  echo "gain_low_db = $gain_low"
+else
+  echo "output at VCM - 0.2 V missed by $low_miss mV"
 end
-echo "gain_ends_db = $&gain_ends_db"
+if $high_miss < 10
+  echo "gain_high_db = $&gain_high_db"
+else
+  echo "output at VCM + 0.2 V missed by $high_miss mV"
+end
+
+* the lower end, where both were reached
+if $low_miss < 10
+  if $high_miss < 10
+    let gain_ends_db = gain_high_db
+    if $gain_low < gain_high_db
+      let gain_ends_db = $gain_low
+    end
+    echo "gain_ends_db = $&gain_ends_db"
+  end
+end
 .endc
 
 .end

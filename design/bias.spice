@@ -16,9 +16,11 @@ Xyload VY VBP VDD VDD sg13_lv_pmos w=5.26u l=0.5u
 * VCP is a diode at the Xycas density hanging from YR, so VY = YR
 Xcpsink VCP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 Xcpdiode VCP VCP YR VDD sg13_lv_pmos w=2.9u l=0.2u
-* Xcpfeed puts back into YR what the VCP diode takes out of it, at the load
-* replica's own current and VSD, so the divider carries no bias current.
-Xcpfeed YR VBP VDD VDD sg13_lv_pmos w=5.26u l=0.5u
+* Xcpfeed puts back into YR about what the VCP diode takes out of it, so the
+* divider carries little bias current. Its gate is VBB, not VBP: VBP follows VY,
+* and a feed on VBP closed a positive loop through YR that had a second operating
+* point with YR near VDD.
+Xcpfeed YR VBB VDD VDD sg13_lv_pmos w=8u l=1u
 
 * NMOS sink replica
 * wide-swing diode at VDS = VX. The feed is cascoded like the load replica,
@@ -30,8 +32,10 @@ Xxsink VX VBN VSS VSS sg13_lv_nmos w=3.5u l=1u
 * VCN is a diode at the Xxcas density standing on XR, so VX = XR
 Xcnsource VCN VBP VDD VDD sg13_lv_pmos w=5.26u l=0.5u
 Xcndiode VCN VCN XR VSS sg13_lv_nmos w=2.3u l=0.3u
-* Xcnsink takes the diode's current back out of XR at the sink replica's VDS
-Xcnsink XR VBN VSS VSS sg13_lv_nmos w=3.5u l=1u
+* Xcnsink takes about the diode's current back out of XR. It mirrors IBIAS
+* like Xysink rather than VBN, which follows VX and would close a positive loop
+* through XR with a second operating point near 0 V.
+Xcnsink XR IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 
 * cascode levels
 * XR and YR are fixed fractions of VDD, not I·R drops. The output swings

@@ -55,23 +55,15 @@ def test_small_step_never_slews():
 
 
 # the loop bench inside the sweep
-def test_loop_deck_takes_our_cells_current_and_feed():
+def test_loop_deck_takes_our_cells_and_current():
     bench = load_bench()
     text = bench.loop_deck("/run/header.spice", "/run/cells.spice", 1.4e-5)
     assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
     assert ".include design/" not in text
     assert ".param vdd=" not in text
     assert ".param ibias=1.4e-05\n" in text
-    assert bench.SUPPLY_FEED in text and bench.GROUND_FEED not in text
+    assert "Ibias vdd ibias {ibias}\nRibias vdd ibias 1meg\n" in text
     assert text.count('echo "figure diff_crossover_hz = $&diff_crossover_hz"') == 1
-
-
-def test_loop_deck_fed_from_the_supply_stays_so(tmp_path, monkeypatch):
-    bench = load_bench()
-    deck = tmp_path / "loop.sp"
-    deck.write_text(bench.LOOP_DECK.read_text().replace(bench.GROUND_FEED, bench.SUPPLY_FEED))
-    monkeypatch.setattr(bench, "LOOP_DECK", deck)
-    assert bench.SUPPLY_FEED in bench.loop_deck("h", "n", None)
 
 
 def test_loop_deck_without_its_crossover_fails(tmp_path, monkeypatch):

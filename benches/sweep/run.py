@@ -18,12 +18,6 @@ ERROR = 7.3e-4
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 LOOP_CELLS = ("ota_core", "ota_boost", "cmfb", "bias", "sampler")
 
-# The loop bench draws IBIAS into ground beside 1 Mohm to ground, the stage benches push it in from
-# VDD beside 1 Mohm to VDD: about 1.1 uA less at 20 uA, which put its crossover 4% below beta*GBW
-# at tt and ss_hot. The sweep feeds the loop deck as the settling deck does, so that both read
-# one current.
-GROUND_FEED = "Ibias 0 ibias {ibias}\nRibias ibias 0 1meg\n"
-SUPPLY_FEED = "Ibias vdd ibias {ibias}\nRibias vdd ibias 1meg\n"
 DIFF_LOOP = "let pm_deg = 180 + diff_phase_deg\n"
 
 
@@ -51,8 +45,6 @@ def loop_deck(header, netlist, bias=None):
     ]
     if bias is not None:
         replacements.append((".param ibias=20u\n", f".param ibias={bias:.6g}\n"))
-    if GROUND_FEED in text:
-        replacements.append((GROUND_FEED, SUPPLY_FEED))
     return model_bench.substitute(text, replacements, LOOP_DECK)
 
 

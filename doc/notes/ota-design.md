@@ -1,8 +1,8 @@
 # OTA design notes
 
-The OTA is a PMOS-input folded cascode with both cascodes gain-boosted. At tt the tail runs 330 uA and each PMOS load 165 uA, so the core draws 0.79 mW. VBP sets the tail and loads from a wide-swing replica at VSD = VDD - VY. VBN sets three quarters of the NMOS folding sinks from a replica at VDS = VX, and CMC drives the last quarter. The CMFB refreshes in P1 and joins in P2.
+The OTA is a PMOS-input folded cascode with both cascodes gain-boosted. The core is drawn for 30 uA of IBIAS (30 MS/s) at the densities that the first cut ran at 20 uA, so at 20 uA the tail runs 400 uA and each PMOS load 156 uA at tt. VBP sets the tail and loads from a wide-swing replica at VSD = VDD - VY. VBN sets three quarters of the NMOS folding sinks from a replica at VDS = VX, and CMC drives the last quarter. The CMFB refreshes in P1 and joins in P2.
 
-The cascode references are I·R levels. A 10 uA branch mirrored from IBIAS runs through a diode that matches the bias cascode and then through an rppd resistor, so VX = I·R and VDD - VY = I·R. VX stays between 0.20 and 0.22 V and VDD - VY between 0.19 and 0.22 V over the five corners. The X boost amplifiers' folding nodes sit on the same kind of level (0.21 to 0.27 V).
+The cascode references VX and VY are fixed fractions of VDD (0.19 VDD from each rail), taken from an rppd divider. Each replica diode that stands on the divider has a feed beside it that returns its current at the replica's own density and drain voltage, so the divider carries no bias current and its taps do not move with IBIAS. They were I·R levels until the rate modes, which put VX near 0.3 V at 30 uA (see the rate-mode note). The X boost amplifiers' folding nodes still sit on an I·R level (0.21 to 0.27 V at 20 uA), which only their own devices see.
 
 Each boost amplifier is a folded cascode with a mirror load and an RC compensation branch from its output to ground. The X side runs a 28 uA tail because its input noise sets a large part of the stage noise (see below). The Y side runs 15 uA, which is set by its crossing and not by noise.
 

@@ -24,10 +24,11 @@ text before the paths go in.
 The sweep now also runs the loop bench (benches/loop.sp) at each point and prints a second pair of
 predictions with β·GBW replaced by 2π·fc, fc being that bench's differential crossover
 (`loop_crossover_mhz`, `revised_loop_ns`, `conventional_loop_ns`), and `make settling-sweep` covers
-12 to 30 µA in 2 µA steps on two cores. The loop bench as signoff runs it draws IBIAS into ground
-beside 1 MΩ to ground, about 1.1 µA less at 20 µA than the stage decks, which feed it from VDD; that
-alone put its crossover 4% below β·GBW (60.55 against 62.86 MHz at ss_hot, doc/notes/ss-hot-settling.md).
-The sweep feeds the loop deck from VDD as the settling deck does. Fed so, the two agree: at 20 µA
+12 to 30 µA in 2 µA steps on two cores. The loop bench used to draw IBIAS into ground
+beside 1 MΩ to ground, about 1.1 µA less at 20 µA than the stage decks, which feed it from VDD. That
+alone put its crossover 4% below β·GBW (60.55 against 62.86 MHz at ss_hot, see the note on settling
+at ss_hot). The loop and ota_ac benches now feed IBIAS from VDD as the stage decks do. Fed so, the
+two agree: at 20 µA
 and tt the loop bench reads 74.636 MHz and β·GBW 74.63 MHz, at 30 µA 95.02 MHz for both
 (`signoff sim benches/sweep.toml settling --corner tt,ss_hot --samples 0 --at ibias=20e-6,30e-6
 -j 2`, commit b4b3dad). β·GBW is the crossover of the model bench's loop deck, so the two columns

@@ -115,7 +115,7 @@ same errors within 0.5% and 2.76 ns, so the figures are not numerical.
 
 ## The time constant against the loop
 
-The loop bench (benches/loop.sp) draws IBIAS into ground beside 1 MΩ to ground, where the residue,
+At b4b3dad the loop bench (benches/loop.sp) drew IBIAS into ground beside 1 MΩ to ground, where the residue,
 settling and model decks push it in from VDD beside 1 MΩ to VDD, about 1.1 µA more at 20 µA. Its
 differential crossover is 71.9 MHz at tt and 60.55 MHz at ss_hot
 (`signoff sim signoff/gadres.toml loop --corner tt,ss_hot --samples 0`). Run with the residue bench's
@@ -123,7 +123,8 @@ feed (the same command on a copy of benches/loop.sp with `Ibias vdd ibias {ibias
 ibias 1meg`) it gives 74.6 and 62.86 MHz, which is β·GBW of the model bench to 0.1%: the settling
 bench's loop-bench crossover at 20 µA, fed as the settling deck, reads 74.636 MHz at tt where
 β·GBW reads 74.63 MHz, and at ss_hot 62.856 MHz for both (the sweep run above). So the 4% between GBW·β and the loop bench's crossover is the bias feed of
-the two decks, not a difference between open-loop and loop figures.
+the two decks, not a difference between open-loop and loop figures. The loop and ota_ac benches
+have fed IBIAS from VDD since.
 
 Against the crossover at the stage's own current, τ = 1/(2π·fc) is 2.13 ns at tt and 2.53 ns at
 ss_hot. The transient falls with 1.97 ns at tt, 7% faster, and with 2.76 ns at ss_hot, 9% slower.
