@@ -4,7 +4,11 @@ Design review
 The architecture was reviewed against the requirements before any circuit was drawn, by reading and by
 hand calculation. A second reading added two cases (R2-1, R2-2). The first landing was then reviewed by
 running copies of its own benches under mismatch and at probe points, and the plan for the drawn core
-by reading (R3-1 to R3-12). Each finding below held for
+by reading (R3-1 to R3-12). The landings of the drawn core and of the model, logic and flow were
+reviewed on a clean clone with CI run once, the residue waveforms read and copies of the residue
+bench run at conditions the benches did not cover (R4-1 to R4-4), and the plan for the rate modes and
+the drawn sampler and sub-ADC by reading and by working cases through the netlists (R4-5 to
+R4-7 here; the findings on the drawn sampler and sub-ADC come with those blocks). Each finding below held for
 the architecture as it was then; the table gives the change that answers it and the bench or test that
 shows it. Findings are listed by their identifiers.
 
@@ -183,3 +187,68 @@ shows it. Findings are listed by their identifiers.
      - the in-stage row could not catch its fault
      - The in-stage thresholds are also held as 3σ of 30 fixed-seed samples at tt.
      - rows ``in_stage_threshold_high_mismatch`` and ``in_stage_threshold_low_mismatch``
+   * - R4-1
+     - The sweep and the datasheet said that a slow component which neither single-pole model
+       carries appears at ss_hot. The residue waveform at ss_hot (20 MS/s, a step from +0.4 to
+       −0.4 V) falls as one exponential from 6 ns to the read, τ = 2.70 to 2.76 ns, against 2.63 ns
+       from the loop bench's crossover and 2.53 ns from β·GBW. At 30 MS/s the same settling left
+       1.05% of full scale.
+     - misleading record; blocked settling_30msps
+     - Probe runs show what sets the first 6 ns: the output starts P2 on the wrong side of zero,
+       driven open loop in the non-overlap before P2, and then slews. The 4% between β·GBW and the
+       loop crossover was the loop bench's bias feed, which now matches the stage benches. The
+       sweep prints the prediction from the loop crossover beside the one from β·GBW and runs to
+       30 µA. The stage was made fast enough at 30 µA (R4-5).
+     - probe bench ``benches/probe.toml`` and the note on settling at ss_hot; ``make
+       settling-sweep``; row ``settling_30msps``
+   * - R4-2
+     - IBIAS 10% low (18 µA) at ss_hot gave 0.130% of full scale against 0.098% at 20 µA, so 13% of
+       the limit was left for the bench current's tolerance, and no row held it.
+     - risks residue_error
+     - Rows with IBIAS 10% low at ss_hot and 10% high at ff_cold. The resized stage reads 0.018%
+       at 18 µA and ss_hot.
+     - rows ``residue_bias_low`` and ``residue_bias_high``
+   * - R4-3
+     - ``.ci/run`` took 43 min on 8 cores on a clean clone (308 CPU minutes), against 1170 s where
+       it landed, and the 35 in-stage threshold runs were about a third of the CPU time.
+     - risks the 30-minute aim
+     - CPU seconds of ``signoff run`` are measured by bench with ``doc/cpu_by_bench.py``, side by
+       side on one machine, and the threshold bench was made cheaper where a recorded comparison
+       showed no threshold moving by 0.5 mV or more.
+     - the CI-time note, with both tables
+   * - R4-4
+     - logic_lvs stood pending as a tool row with nothing in its place, while the kit's KLayout LVS
+       deck and the standard cells' CDL are on the machine.
+     - open requirement without a stand-in
+     - ``flow/lvs.sh`` runs the kit's deck in deep mode on the routed GDS against a CDL of the
+       final netlist, and the flow bench prints ``lvs_mismatches``. The pending row stays, with a
+       reason that names the stand-in.
+     - row ``logic_lvs_deck``; the flow note
+   * - R4-5
+     - VX, VDD − VY and the tail's drop in the VCMI replica were I·R levels, so they grew with
+       IBIAS. At 30 µA VX reached 0.30 V at ss_hot, and a full-scale residue at 1.08 V left the NMOS
+       cascode 0.05 V. The swing-end gain fell to 44.9 dB at ss_hot.
+     - blocked settling_30msps at the slow corners
+     - VX and VY are taps of a divider at 0.19 VDD from each rail, with feeds that return the
+       replica diodes' current. The core is drawn for 30 µA at the first cut's densities at 20 µA,
+       with a quarter more tail. The tail's drop stays I·R and keeps the tail saturated at 10 µA.
+     - rows ``swing_gain_30ua`` (ss_cold, ss_hot) and ``swing_gain_10ua`` (ss_cold); the ota_ac
+       bench prints ``vx_v``, ``vy_drop_v`` and ``tail_drop_v``
+   * - R4-6
+     - half_tail_bias_model was caught at 0.19% against 0.15%. A wider input pair adds β·GBW at
+       half current, so the fault can stop being caught.
+     - risks the faults check
+     - Both half-tail faults were re-run on a patched copy after the resize. With the bias halved
+       the stage reads 0.040% and the model 0.065% at tt, so neither residue row catches it there.
+       half_tail_bias_model now aims at an own row that holds the model bench's slew rate at the
+       122 V/µs that the sizer assumes (90 V/µs under the fault, 150 V/µs without), and
+       half_tail_bias_residue at the residue with IBIAS 10% low at ss_hot (0.32% under the fault).
+     - rows ``model_slew_rate`` and ``residue_bias_low``; faults ``half_tail_bias_model`` and
+       ``half_tail_bias_residue``
+   * - R4-7
+     - 308 CPU minutes cannot pack into 30 minutes on 8 cores of that speed, and a cut judged to
+       0.1 mV could never count, since one bisection step is 0.39 mV.
+     - blocks the completion condition
+     - CPU time measured side by side, with at most 10% growth for the rate modes, and each cut
+       judged at its bench's own resolution (0.002% of full scale, 0.5 mV, 0.2°, 0.5 µV).
+     - the CI-time note
