@@ -59,19 +59,22 @@ let period = 50n
 
 * Every strobe and reset kicks the high-ohmic taps, which take several cycles to settle, so the
 * search runs as one long conversion with a new input each cycle. The input steps 29 ns into a
-* cycle, in the amplify phase, and its decision is read 28 ns into the next cycle. Six cycles at
-* zero input bring the taps to their periodic state, and the last of them is the first step of
-* both searches. Each threshold then gets ten halvings of its half of the range, to 0.4 mV.
-let warm = 6
-let steps = 10
+* cycle, in the amplify phase, and its decision is read 28 ns into the next cycle. Three cycles at
+* zero input bring the taps close to their periodic state, and the last of them is the first step
+* of both searches. Each threshold is searched over its nominal +-100 mV with nine halvings, to
+* 0.4 mV, on the same grid as a search over +-0.4 V.
+let warm = 3
+let steps = 9
 let cycles = warm + 2*steps
 let tstop = (cycles - 1)*period + 28n
-let bottom = vector(2)
-let top = vector(2)
-let bottom[0] = -0.4
-let top[0] = 0.4
-let bottom[1] = -0.4
-let top[1] = 0.4
+let lower = vector(2)
+let upper = vector(2)
+let lower[0] = 0
+let upper[0] = 0.2
+let lower[1] = -0.2
+let upper[1] = 0
+let bottom = lower
+let top = upper
 let level = 0
 let trial = warm
 let read_time = (warm - 1)*period + 28n
@@ -133,11 +136,21 @@ while trial <= cycles
 end
 
 * no figures if any decision was read at the wrong time
+* A search that never left an edge of its bracket has its threshold outside, so it prints no
+* figure and its rows fail rather than read the edge as a threshold within the limits.
 if misses eq 0
   let high_error_mv = ((bottom[0] + top[0])/2 - 0.1)*1000
   let low_error_mv = ((bottom[1] + top[1])/2 + 0.1)*1000
-  echo high_error_mv = $&high_error_mv
-  echo low_error_mv = $&low_error_mv
+  if abs(bottom[0] - lower[0]) < 1u or abs(top[0] - upper[0]) < 1u
+    echo high threshold outside the search bracket
+  else
+    echo high_error_mv = $&high_error_mv
+  end
+  if abs(bottom[1] - lower[1]) < 1u or abs(top[1] - upper[1]) < 1u
+    echo low threshold outside the search bracket
+  else
+    echo low_error_mv = $&low_error_mv
+  end
 else
   echo decisions read off time: $&misses
 end

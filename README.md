@@ -66,13 +66,15 @@ row on the pending list, signoff/pending.
 | `make sim` | the residue bench at tt, printing the residue table (the main figure) |
 | `make test` | builds the tables and the layout, prints the sizer report, measures the layout rules, runs pytest and `signoff run` on each configuration in signoff/ (the test command, which CI runs) |
 | `make tables` | gm/ID tables of sg13_lv devices at the five corners and the comparator delay table, into build/tables |
-| `make size` | the sizer's report under both settling models |
+| `make size` | the sizer's report under both settling models, for 20 and 30 MS/s |
 | `make plots` | the datasheet plots, from a fresh `make sim` |
 | `make layout` | draws the OTA core into build/layout/ota_core.gds (never committed) |
 | `make layout-rules` | our own measurement of the kit's LU.b and wide-metal spacing rules on the core |
 | `make layout-png` | the layout picture of the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
-| `make settling-sweep` | settling time on transistors against the revised and conventional predictions over IBIAS at tt and ss_hot, outside CI, into doc/settling-sweep.md |
+| `make settling-sweep` | settling time on transistors against the revised and conventional predictions over IBIAS from 12 to 30 µA at tt and ss_hot, outside CI, into doc/settling-sweep.md |
+| `signoff sim benches/probe.toml probe --corner ss_hot --samples 0` | the probe bench of the first nanoseconds of P2 (doc/notes/ss-hot-settling.md), outside CI |
+| `python3 doc/cpu_by_bench.py -- signoff run signoff/gadres.toml` | CPU seconds of a run by bench (doc/notes/ci-time.md) |
 
 The project needs `signoff`, the sign-off command installed on the design machine, ngspice with
 the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts

@@ -35,3 +35,111 @@ simulations, which took it from about 120 s to 83 s at tt with the same figures.
 faults. The four faults run side by side on two workers each, so the comparator fault
 (swapped_high_taps, 30 samples of about 13 s) sets their time, and the two half-tail faults finish
 in 84 s.
+
+## CPU time by bench
+
+Wall time depends on the machine and on whatever else runs on it, so we compare the cost of CI as CPU
+seconds by bench, with both sides measured on one machine. `doc/cpu_by_bench.py` runs a command and
+samples /proc every 0.25 s while it runs:
+
+    python3 doc/cpu_by_bench.py --table cpu.md -- signoff run signoff/gadres.toml -j 4
+
+Every process below the command is charged to the bench whose run folder it works in
+(build/signoff/NAME/spec/BENCH/CORNER, or `$SIGNOFF_DIR` for the command benches), and everything
+below a fault's run (build/signoff/NAME/faults/FAULT) to that fault. When a run ends, the time its
+parent collects from it beyond the last sample still goes to the run. The total is the command's
+own rusage, and the rest (signoff itself, netlisting, the faults' copies) is what no bench or fault
+took. A run is charged to within about one sampling period of its CPU time.
+
+### Baseline at 2029096
+
+We measured both configurations on a clean clone of commit 2029096 (`make tables layout` first), one
+after the other on this machine while other simulations shared it, from the clone's root:
+
+    python3 doc/cpu_by_bench.py -- signoff run signoff/gadres.toml -j 4 --out build/signoff/gadres-2
+    python3 doc/cpu_by_bench.py -- signoff run signoff/ota_core.toml -j 4 --out build/signoff/ota_core-2
+
+Both ended in SIGNOFF PASS. gadres took 2069 s of wall time and 7250 CPU seconds, ota_core 13 s and
+31 CPU seconds.
+
+| gadres bench | CPU s | runs | CPU s a run |
+|---|---:|---:|---:|
+| residue | 2804 | 40 | 70 |
+| threshold | 2274 | 35 | 65 |
+| loop | 1131 | 65 | 17 |
+| comparator | 329 | 30 | 11 |
+| flow | 134 | 1 | |
+| model | 101 | 1 | |
+| ota_ac | 26 | 5 | 5 |
+| noise | 16 | 5 | 3 |
+| tracking | 7 | 5 | 1 |
+| logic | 1 | 1 | |
+| fault swapped_high_taps | 318 | | |
+| fault half_tail_bias_model | 158 | | |
+| fault half_tail_bias_residue | 69 | | |
+| fault correction_overlap | 2 | | |
+| total | 7250 | | |
+
+The lines above add up to 119 s more than the total. The script of this run counted a process twice
+when it ended within one sampling period of a child that it had reaped, as a shell does around a
+simulator. The simulator rows are direct children of signoff and are not touched, but the flow, model
+and fault lines may be high by up to that amount. The script now charges a reaped child with all that
+was charged below it, and a test holds that case.
+
+The ota_core run spent 15 s in its ota_ac rows (3 runs), 2 s in its fault and 13 s in signoff
+itself (extraction, LVS, DRC).
+
+## Threshold bench search
+
+The threshold bench ran 26 cycles of the whole stage: six warm-up cycles at zero input, then ten
+halvings for each threshold over its half of the ±0.4 V range. Every threshold lies within about
+20 mV of its nominal over mismatch, so the first halvings of each search were spent far from any
+threshold. The bench now runs 21 cycles. Three warm-up cycles come first, as before the last of them
+is the first step of both searches, and each threshold is then searched over its nominal ±100 mV in
+nine halvings. Both searches land on the same 0.39 mV grid as before and visit the same levels once
+inside ±100 mV, so a figure can only move where a decision near the threshold flips, and one flip
+moves it by one grid step.
+
+A threshold outside its bracket leaves its search stuck at an edge. The bench then prints no figure
+for that comparator, so its rows fail instead of reading the edge as a threshold within ±50 mV. We
+checked this on a copy of the control block with ideal comparators in place of the stage (thresholds
+at +230 mV and −20 mV gave no high figure, and −10 mV gave a low figure of +90 mV).
+
+We judged the new deck on the design of 2029096. It was copied into the clone and run there:
+
+    python3 doc/cpu_by_bench.py -- signoff sim signoff/gadres.toml threshold --samples 0 -j 4 --out build/eval1/corners
+    python3 doc/cpu_by_bench.py -- signoff sim signoff/gadres.toml threshold --samples 30 --corner tt -j 4 --out build/eval1/mismatch
+
+and each figure was compared with the same corner or sample of the baseline run above (build/signoff/gadres,
+the first of the two clean-clone runs, whose figures the second repeated exactly).
+
+| corner | high, before (mV) | high, now (mV) | low, before (mV) | low, now (mV) |
+|---|---:|---:|---:|---:|
+| tt | +0.586 | +0.586 | −0.586 | −0.586 |
+| ss_cold | −1.758 | −1.758 | +1.367 | +1.758 |
+| ss_hot | −0.977 | −0.977 | +0.977 | +0.977 |
+| ff_cold | +2.148 | +2.148 | −2.148 | −2.148 |
+| ff_hot | +1.758 | +1.758 | −1.367 | −1.758 |
+
+Of the 60 mismatch figures one moved (sample 21, high threshold, −2.930 to −3.320 mV). The mean ±
+3 sigma of the high threshold went from −15.66 to +19.31 mV to −15.71 to +19.33 mV, and that of the
+low threshold stayed at −20.44 to +18.36 mV. The largest change of any figure is 0.39 mV, under the
+0.5 mV that a threshold is judged by. The 36 runs took 1920 CPU seconds, 53 s a run against 65 s in
+the baseline, which saves about 420 CPU seconds of CI.
+
+We also tried reltol 2e-3 on top of this, which brought a run down to 39 s. It does not count. In
+mismatch sample 3 the transient stopped more than 1 ns off the decision times and the bench printed
+no figures, and 27 of the other 68 figures moved by one step (run as above with --out build/eval2/...).
+The bench keeps reltol 1e-3.
+
+## Further cuts
+
+These are not applied and not judged yet. Each would have to be run on the baseline design as above,
+at every corner and sample of its rows, and compared at 0.002% of full scale for a residue and 0.2
+degrees for a margin.
+
+| bench | CPU s in the baseline | possible cut |
+|---|---:|---|
+| residue | 2804 (30 of its 40 runs are mismatch samples at tt) | The eight wake-up cycles are 8 of 21 simulated cycles. Starting the CMFB sense capacitors at their settled level would let fewer wake-up cycles reach the same residues. |
+| loop | 1131 (60 of its 65 runs are mismatch samples) | Each run makes 14 AC sweeps of 241 points (40 a decade from 10 kHz to 10 GHz), and ngspice solves the operating point before each. 20 points a decade, or a sweep from 100 kHz, halves or shortens every sweep, but `meas` interpolates linearly between points, so the margins must be compared. |
+| fault swapped_high_taps | 318 | The comparator bench runs all 30 samples with the swapped taps, though every sample trips near −100 mV. |

@@ -54,9 +54,11 @@ thresholds within 0.2 mV of nominal. They would also add channel charge to the t
 
 The threshold testbench (`threshold`) runs the whole stage top with its real sampler, both
 comparators, the logic, the 50 Ohm input source and the next-stage load. It is one long conversion
-with a new constant input every cycle. Six cycles at zero input bring the taps to their periodic
-state, and the last of them is the first step of both searches. Each threshold then gets ten halvings
-of its half of the ±0.4 V range (0.4 mV). The input steps 29 ns into a cycle, in the amplify phase,
+with a new constant input every cycle. Three cycles at zero input bring the taps close to their
+periodic state, and the last of them is the first step of both searches. Each threshold then gets
+nine halvings of its nominal ±100 mV (0.4 mV, on the grid of the ±0.4 V search that the bench ran
+first, which took six warm-up cycles and ten halvings; the CI-time note has the comparison). A
+search that never leaves an edge of its bracket prints no figure. The input steps 29 ns into a cycle, in the amplify phase,
 and the decision is read 28 ns into the next cycle. The control loop stops the transient at every
 read with `stop when time > T`, moves the input with `alter` on the pulse vector, and resumes. A
 decision read more than 1 ns off its time suppresses both figures, so the rows fail instead of
