@@ -9,7 +9,7 @@
 * tail
 * VBP is the load density (1.27 uA/um at L = 0.5 um with 20 uA in), so 345 um
 * gives 400 uA at tt. The VCMI replica in bias keeps 0.3 V across it at 20 uA.
-Xtail TAIL VBP VDD VDD sg13_lv_pmos w=345u l=0.5u ng=45
+Xtail TAIL VBP VDD VDD sg13_lv_pmos w=345u l=0.5u ng=23
 
 * input pair
 * The revised settling model of "Design of low-power single-stage operational
@@ -25,8 +25,8 @@ Xtail TAIL VBP VDD VDD sg13_lv_pmos w=345u l=0.5u ng=45
 * L = 0.2 um keeps Cgg near 0.2 pF, inside the 0.35 pF that beta = 0.43
 * allows for Cin + Cp.
 * INP drains into XN, under OUTN, so OUTP - OUTN = +A·(INP - INN).
-Xinp XN INP TAIL TAIL sg13_lv_pmos w=270u l=0.2u ng=20
-Xinn XP INN TAIL TAIL sg13_lv_pmos w=270u l=0.2u ng=20
+Xinp XN INP TAIL TAIL sg13_lv_pmos w=270u l=0.2u ng=12
+Xinn XP INN TAIL TAIL sg13_lv_pmos w=270u l=0.2u ng=12
 
 * folding sinks
 * half the tail plus a load, L = 1 um, in 3.5 um fingers like the replica in
@@ -42,18 +42,18 @@ Xcmcn XN CMC VSS VSS sg13_lv_nmos w=49u l=1u ng=14
 * NMOS cascodes, gates from the X boost amplifiers
 * gm/ID = 16 at 30 uA and ss_hot, so an output at VCM - 0.2 V at 1.08 V
 * leaves them 0.14 V over VX. Cgg of 100 fF is part of the boost amplifier's load.
-Xcasnp OUTP GXP XP VSS sg13_lv_nmos w=96u l=0.3u ng=12
-Xcasnn OUTN GXN XN VSS sg13_lv_nmos w=96u l=0.3u ng=12
+Xcasnp OUTP GXP XP VSS sg13_lv_nmos w=96u l=0.3u ng=6
+Xcasnn OUTN GXN XN VSS sg13_lv_nmos w=96u l=0.3u ng=6
 
 * PMOS cascodes, gates from the Y boost amplifiers
 * gm/ID = 14 at 30 uA and ss_hot for the same reason at the top of the swing
-Xcaspp OUTP GYP YP VDD sg13_lv_pmos w=120u l=0.2u ng=12
-Xcaspn OUTN GYN YN VDD sg13_lv_pmos w=120u l=0.2u ng=12
+Xcaspp OUTP GYP YP VDD sg13_lv_pmos w=120u l=0.2u ng=6
+Xcaspn OUTN GYN YN VDD sg13_lv_pmos w=120u l=0.2u ng=6
 
 * PMOS loads
 * 156 uA at the load density at 20 uA, VSD = VDD - VY (0.19 VDD). L = 0.5 um
 * rather than 1 um cuts their gate area and induced gate noise by four.
-Xloadp YP VBP VDD VDD sg13_lv_pmos w=138u l=0.5u ng=18
-Xloadn YN VBP VDD VDD sg13_lv_pmos w=138u l=0.5u ng=18
+Xloadp YP VBP VDD VDD sg13_lv_pmos w=138u l=0.5u ng=10
+Xloadn YN VBP VDD VDD sg13_lv_pmos w=138u l=0.5u ng=10
 
 .ends ota_core

@@ -16,18 +16,25 @@ cascodes and sinks) within neighbouring rows.
 
 | row | devices | units (fingers) | pattern | well |
 |---|---|---|---|---|
-| 1 | Xloadp, Xloadn | 2 + 2 (6) | ABBA | NWell on VDD |
-| 2 | Xcaspp, Xcaspn | 2 + 2 (4) | ABBA | NWell on VDD |
-| 3 | Xtail | 4 (6) | | NWell on VDD |
+| 1 | Xloadp, Xloadn | 2 + 2 (5) | ABBA | NWell on VDD |
+| 2 | Xcaspp, Xcaspn | 2 + 2 (3) | ABBA | NWell on VDD |
+| 3 | Xtail | 4 (6 or 5) | | NWell on VDD |
 | 4 | Xinp, Xinn | 2 + 2 (3), dummy at each end | ABBA | NWell on TAIL |
 | 5 | Xinp, Xinn | 2 + 2 (3), dummy at each end | BAAB | NWell on TAIL |
-| 6 | Xcasnp, Xcasnn | 2 + 2 (4) | ABBA | substrate |
-| 7 | Xsinkp, Xsinkn | 1 + 1 (13) | AB | substrate |
-| 8 | Xsinkp, Xsinkn | 1 + 1 (13) | BA | substrate |
-| 9 | Xcmcp, Xcmcn | 3 + 3 (3) | ABBAAB | substrate |
+| 6 | Xcasnp, Xcasnn | 2 + 2 (3) | ABBA | substrate |
+| 7 | Xsinkp, Xsinkn | 1 + 1 (22) | AB | substrate |
+| 8 | Xsinkp, Xsinkn | 1 + 1 (22) | BA | substrate |
+| 9 | Xcmcp, Xcmcn | 3 + 3 (5 or 4) | ABBAAB | substrate |
+
+Since the core was drawn for 30 µA its fingers are wide (15 µm for the tail and loads, 22.5 µm for
+the input pair, 16 and 20 µm for the cascodes), because the extraction carries one device a finger
+and every stage simulation pays for each one. The 3.5 µm fingers of the sinks stay, to match the
+sink replica in the bias generator. With rows of wide fingers a well tie runs between every two PMOS
+rows, because the middle of a 15 to 22.5 µm row otherwise lies more than 20 µm from an NWell tie
+(LU.a in the kit's deck).
 
 The input pair is a two-dimensional common centroid. Each device is split into four units of three
-12 µm fingers, which are placed ABBA over BAAB, so both devices share one centroid in x and in y.
+22.5 µm fingers, which are placed ABBA over BAAB, so both devices share one centroid in x and in y.
 A one-finger dummy closes each row. Every terminal of a dummy is on TAIL, and LVS drops it as a
 shorted device. The sinks form a cross-coupled quad in rows 7 and 8. The other pairs are
 interdigitated in one row. Every unit keeps the finger width of the schematic (w/ng), and all units
