@@ -8,7 +8,7 @@
 
 * tail
 * VBP is the load density (1.27 uA/um at L = 0.5 um with 20 uA in), so 345 um
-* gives 400 uA at tt. The VCMI replica in bias keeps 0.3 V across it at 20 uA.
+* gives about 390 uA at tt. The VCMI replica in bias keeps 0.3 V across it at 20 uA.
 Xtail TAIL VBP VDD VDD sg13_lv_pmos w=345u l=0.5u ng=23
 
 * input pair

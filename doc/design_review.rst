@@ -214,7 +214,9 @@ shows it. Findings are listed by their identifiers.
      - risks the 30-minute aim
      - CPU seconds of ``signoff run`` are measured by bench with ``doc/cpu_by_bench.py``, side by
        side on one machine, and the threshold bench was made cheaper where a recorded comparison
-       showed no threshold moving by 0.5 mV or more.
+       showed no threshold moving by 0.5 mV or more. With the rate modes and the core drawn with
+       wide fingers, the benches and faults took 7575 CPU seconds against 7018 for 2029096 (+7.9%),
+       and ``.ci/run`` took 1101 s on 8 cores here.
      - the CI-time note, with both tables
    * - R4-4
      - logic_lvs stood pending as a tool row with nothing in its place, while the kit's KLayout LVS

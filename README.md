@@ -27,34 +27,34 @@ P1 P1E P2 -------------------------------------------> logic
 
 ## Results
 
-Figures from `signoff run signoff/gadres.toml` on a clean clone of commit ⟦commit⟧, which ended
-⟦verdict⟧. Every stage row is judged with the drawn OTA core's capacitance extraction inside the
+Figures from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of commit a4234f1, which ended
+SIGNOFF PASS. Every stage row is judged with the drawn OTA core's capacitance extraction inside the
 stage and the other blocks on their schematics. The datasheet has every row, its worst corner and
 its source.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| residue error 20 ns into P2 | ≤ 0.15% of FS | ⟦residue_error.tt⟧% | ⟦residue_error.worst⟧% | transistors |
-| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | ⟦residue_no_offset.hi⟧% | tt only | transistors |
-| residue error at 30 MS/s and 30 µA (stretch) | ≤ 0.15% of FS | ⟦settling_30msps.tt⟧%, met | ⟦settling_30msps.worst⟧%, met | transistors |
-| residue error at 10 MS/s and 10 µA | ≤ 0.15% of FS | ⟦residue_10msps.tt⟧% | ⟦residue_10msps.worst⟧% | transistors |
-| open-loop DC gain | ≥ 66 dB | ⟦dc_gain.tt⟧ dB | ⟦dc_gain.worst⟧ dB | transistors |
-| phase margin, amplify-phase loop | ≥ 60° | ⟦phase_margin.tt⟧° | ⟦phase_margin.worst⟧° | transistors |
-| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise | ≤ 150 µV rms | ⟦noise.tt⟧ µV | ⟦noise.worst⟧ µV | transistors |
-| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | ⟦comparator_low.lo⟧ to ⟦comparator_high.hi⟧ mV | tt only | schematic |
-| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | ⟦in_stage_low_mismatch.lo⟧ to ⟦in_stage_high_mismatch.hi⟧ mV | tt only | transistors |
-| power at 10, 20 and 30 MS/s | ≤ 0.75, 1.5 and 2.25 mW | ⟦power_10msps.tt⟧, ⟦power.tt⟧ and ⟦power_30msps.tt⟧ mW | tt only | transistors |
-| model against transistors, 20 ns into P2 | ≤ 0.05% of FS | ⟦model_agreement.tt⟧% | tt only | model |
+| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0036% | 0.032% (ss_hot) | transistors |
+| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.034% | tt only | transistors |
+| residue error at 30 MS/s and 30 µA (stretch) | ≤ 0.15% of FS | 0.015%, met | 0.140% (ss_hot), met | transistors |
+| residue error at 10 MS/s and 10 µA | ≤ 0.15% of FS | 0.0076% | 0.0076% (tt) | transistors |
+| open-loop DC gain | ≥ 66 dB | 85.1 dB | 79.7 dB (ss_hot) | transistors |
+| phase margin, amplify-phase loop | ≥ 60° | 87.6° | 85.8° (ff_cold) | transistors |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise | ≤ 150 µV rms | 136.7 µV | 143.4 µV (ff_cold) | transistors |
+| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −16.6 to +19.7 mV | tt only | schematic |
+| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | −20.6 to +19.4 mV | tt only | transistors |
+| power at 10, 20 and 30 MS/s | ≤ 0.75, 1.5 and 2.25 mW | 0.67, 1.29 and 1.91 mW | tt only | transistors |
+| model against transistors, 20 ns into P2 | ≤ 0.05% of FS | 0.012% | tt only | model |
 | correction logic around the model, failed checks and unknown outputs after reset | 0 | 0 and 0 | no corner | RTL |
-| setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | | ⟦logic_setup_slack.tt⟧ ns, ⟦logic_hold_slack.tt⟧ ns | routed layout |
-| routing violations and LVS mismatches of the logic | 0 | | ⟦logic_route.tt⟧ and ⟦logic_lvs_deck.tt⟧ | routed layout |
-| 10-bit pipeline SNDR on the model (stretch) | ≥ 58 dB | ⟦pipeline_sndr.tt⟧ dB, met | tt only | model |
+| setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | | 37.2 ns, 0.0559 ns | routed layout |
+| routing violations and LVS mismatches of the logic | 0 | | 0 and 0 | routed layout |
+| 10-bit pipeline SNDR on the model (stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
 
 "Transistors" means the whole stage with the extracted core and the other blocks on schematic. The
 stage converts from 10 to 30 MS/s with IBIAS at 1 µA per MS/s, and the residue is read at 0.8 of the
 half period.
 
-The OTA core is drawn (layout/ota_core.py, 100 × 120 µm) and clean in the kit's DRC and in LVS, and
+The OTA core is drawn (layout/ota_core.py, 100 × 175 µm) and clean in the kit's DRC and in LVS, and
 every stage row above is judged with its capacitance extraction inside the stage. The real-number
 model (model/) takes its parameters from block simulations at the same corner, and the correction
 logic (rtl/) runs around it in Icarus and through the kit's stock OpenROAD flow. The flow's own

@@ -56,42 +56,42 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | ⟦residue_error.tt⟧% | ⟦residue_error.worst⟧% | extracted core, rest schematic |
-| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | ⟦residue_no_offset.hi⟧% | tt only | extracted core, rest schematic |
-| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | ⟦settling_30msps.tt⟧%, met | ⟦settling_30msps.worst⟧%, met at every corner | extracted core, rest schematic |
-| residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | ⟦residue_10msps.tt⟧% | ⟦residue_10msps.worst⟧% | extracted core, rest schematic |
-| residue error with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | ⟦residue_bias_low.wv⟧% (ss_hot), ⟦residue_bias_high.wv⟧% (ff_cold) | extracted core, rest schematic |
-| open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | ⟦dc_gain.tt⟧ dB | ⟦dc_gain.worst⟧ dB | extracted core, rest schematic |
-| open-loop DC gain at VCM ± 0.2 V, 20 µA | budget 66 dB | ⟦ends20.tt⟧ dB | ⟦ends20.worst⟧ dB | extracted core, rest schematic |
-| the same at 30 µA (ss_cold, ss_hot) and at 10 µA (ss_cold) (swing_gain_30ua, swing_gain_10ua, own rows) | ≥ 66 dB | | ⟦swing_gain_30ua.worst⟧ dB at 30 µA, ⟦swing_gain_10ua.wv⟧ dB at 10 µA | extracted core, rest schematic |
-| phase margin, amplify-phase loop (phase_margin) | ≥ 60° | ⟦phase_margin.tt⟧° | ⟦phase_margin.worst⟧° | extracted core, rest schematic |
-| phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | ⟦cm_phase_margin.tt⟧° | ⟦cm_phase_margin.worst⟧° | extracted core, rest schematic |
-| phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | ⟦boost_phase_margin.tt⟧° | ⟦boost_phase_margin.worst⟧° | extracted core, rest schematic |
-| the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | ⟦phase_margin_mismatch.wv⟧°, ⟦cm_phase_margin_mismatch.wv⟧°, ⟦boost_phase_margin_mismatch.wv⟧° (⟦boost_phase_margin_mismatch.wc⟧) | extracted core, rest schematic |
-| the three margins at 30 µA and ff_cold (own rows) | ≥ 60° | | ⟦phase_margin_30ua.wv⟧°, ⟦cm_phase_margin_30ua.wv⟧°, ⟦boost_phase_margin_30ua.wv⟧° | extracted core, rest schematic |
-| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | ⟦noise.tt⟧ µV | ⟦noise.worst⟧ µV | extracted core, rest schematic |
-| +Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_high) | ±50 mV | ⟦comparator_high.range⟧ mV | tt only | schematic |
-| −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | ⟦comparator_low.range⟧ mV | tt only | schematic |
-| both threshold errors inside the stage (own rows) | ±50 mV | ⟦in_stage.tt⟧ mV | ⟦in_stage.worst⟧ mV | extracted core, rest schematic |
-| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | ⟦in_stage_threshold_high_mismatch.range⟧ mV, ⟦in_stage_threshold_low_mismatch.range⟧ mV | tt only | extracted core, rest schematic |
-| power at 20 MS/s (power) | ≤ 1.5 mW | ⟦power.tt⟧ mW | tt only | extracted core, rest schematic |
-| power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | ⟦power_10msps.tt⟧ and ⟦power_30msps.tt⟧ mW | tt only | extracted core, rest schematic |
-| tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | ⟦tracking_tau.tt⟧ ns | ⟦tracking_tau.worst⟧ ns | schematic |
-| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | ⟦strobe_lag.tt⟧ ps | ⟦strobe_lag.worst⟧ ps | extracted core, rest schematic |
-| reference drop in 10 Ω, at the residue read | budget 0.005% | ⟦refdrop.tt⟧% | ⟦refdrop.worst⟧% | extracted core, rest schematic |
-| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | ⟦model_agreement.tt⟧% | tt only | model, against extracted core and schematics |
-| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | ⟦model_residue.tt⟧% | tt only | model |
-| slew rate of the OTA in its load from the model bench's block run (model_slew_rate, own row) | ≥ 122 V/µs | ⟦model_slew_rate.tt⟧ V/µs | tt only | extracted core, rest schematic |
+| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0036% | 0.032% (ss_hot) | extracted core, rest schematic |
+| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.034% | tt only | extracted core, rest schematic |
+| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.015%, met | 0.140% (ss_hot), met at every corner | extracted core, rest schematic |
+| residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | 0.0076% | 0.0076% (tt) | extracted core, rest schematic |
+| residue error with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.044% (ss_hot), 0.01% (ff_cold) | extracted core, rest schematic |
+| open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | 85.1 dB | 79.7 dB (ss_hot) | extracted core, rest schematic |
+| open-loop DC gain at VCM ± 0.2 V, 20 µA | budget 66 dB | 84.0 dB | 76.4 dB (ss_hot) | extracted core, rest schematic |
+| the same at 30 µA (ss_cold, ss_hot) and at 10 µA (ss_cold) (swing_gain_30ua, swing_gain_10ua, own rows) | ≥ 66 dB | | 71.2 dB (ss_hot) at 30 µA, 85.8 dB at 10 µA | extracted core, rest schematic |
+| phase margin, amplify-phase loop (phase_margin) | ≥ 60° | 87.6° | 85.8° (ff_cold) | extracted core, rest schematic |
+| phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | 80.1° | 78.9° (ff_cold) | extracted core, rest schematic |
+| phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | 77.6° | 73.7° (ff_cold) | extracted core, rest schematic |
+| the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | 85.7°, 78.1°, 68.9° (ff_cold) | extracted core, rest schematic |
+| the three margins at 30 µA and ff_cold (own rows) | ≥ 60° | | 86.3°, 78.4°, 72.5° | extracted core, rest schematic |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | 136.7 µV | 143.4 µV (ff_cold) | extracted core, rest schematic |
+| +Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_high) | ±50 mV | −18.4 to +19.7 mV | tt only | schematic |
+| −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | −16.6 to +16.5 mV | tt only | schematic |
+| both threshold errors inside the stage (own rows) | ±50 mV | ±0.6 mV | ±2.1 mV (ff_cold) | extracted core, rest schematic |
+| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −15.7 to +19.4 mV, −20.6 to +18.6 mV | tt only | extracted core, rest schematic |
+| power at 20 MS/s (power) | ≤ 1.5 mW | 1.29 mW | tt only | extracted core, rest schematic |
+| power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.67 and 1.91 mW | tt only | extracted core, rest schematic |
+| tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.839 ns | 1.18 ns (ss_hot) | schematic |
+| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 107 ps | 66 ps (ff_cold) | extracted core, rest schematic |
+| reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | extracted core, rest schematic |
+| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.012% | tt only | model, against extracted core and schematics |
+| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | 0.0088% | tt only | model |
+| slew rate of the OTA in its load from the model bench's block run (model_slew_rate, own row) | ≥ 122 V/µs | 142 V/µs | tt only | extracted core, rest schematic |
 | correction logic around the pipeline model, failed checks (logic_bench) | 0 | 0 | no corner | RTL in Icarus |
 | outputs unknown after reset (logic_reset) | 0 | 0 | no corner | RTL in Icarus |
-| setup slack of the routed logic, slow and fast, 5% derate (logic_setup_slack) | ≥ 0 ns | | ⟦logic_setup_slack.wv⟧ ns (slow) | routed layout, stock OpenROAD flow |
-| hold slack of the routed logic, slow and fast, 5% derate (logic_hold_slack) | ≥ 0 ns | | ⟦logic_hold_slack.wv⟧ ns (fast) | routed layout, stock OpenROAD flow |
-| routing violations of the logic (logic_route) | 0 | | ⟦logic_route.tt⟧ | routed layout, stock OpenROAD flow |
-| routed logic against its final netlist, the kit's KLayout LVS deck (logic_lvs_deck, own row) | 0 mismatches | | ⟦logic_lvs_deck.tt⟧ | routed layout |
-| 10-bit pipeline SNDR, this stage's model first, ideal back end (pipeline_sndr, stretch) | ≥ 58 dB | ⟦pipeline_sndr.tt⟧ dB, met | tt only | model |
+| setup slack of the routed logic, slow and fast, 5% derate (logic_setup_slack) | ≥ 0 ns | | 37.2 ns (slow) | routed layout, stock OpenROAD flow |
+| hold slack of the routed logic, slow and fast, 5% derate (logic_hold_slack) | ≥ 0 ns | | 0.0559 ns (fast) | routed layout, stock OpenROAD flow |
+| routing violations of the logic (logic_route) | 0 | | 0 | routed layout, stock OpenROAD flow |
+| routed logic against its final netlist, the kit's KLayout LVS deck (logic_lvs_deck, own row) | 0 mismatches | | 0 | routed layout |
+| 10-bit pipeline SNDR, this stage's model first, ideal back end (pipeline_sndr, stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
 
-Every figure in the table comes from `signoff run signoff/gadres.toml` on a clean clone of commit
-⟦commit⟧ (⟦verdict⟧). The gain at VCM ± 0.2 V at 20 µA and the reference drop are figures that the
+Every figure in the table comes from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of
+commit a4234f1 (SIGNOFF PASS). The gain at VCM ± 0.2 V at 20 µA and the reference drop are figures that the
 ota_ac and residue benches print beside their rows, taken from the logs of the same run. The flow's
 own `make lvs` compares nothing on this platform, so the kit's KLayout LVS deck is run on the routed
 logic by flow/lvs.sh in its place, and the row logic_lvs stays on the pending list with that reason.
@@ -116,9 +116,9 @@ has the design).
 
 | rate | IBIAS | power at tt | worst residue error | energy per conversion at tt |
 |---|---|---|---|---|
-| 10 MS/s | 10 µA | ⟦power_10msps.tt⟧ mW | ⟦residue_10msps.wv⟧% of FS at ⟦residue_10msps.wc⟧ (of tt, ss_cold, ff_hot) | ⟦energy10⟧ pJ |
-| 20 MS/s | 20 µA | ⟦power.tt⟧ mW | ⟦residue_error.wv⟧% of FS at ⟦residue_error.wc⟧ (of five corners) | ⟦energy20⟧ pJ |
-| 30 MS/s | 30 µA | ⟦power_30msps.tt⟧ mW | ⟦settling_30msps.wv⟧% of FS at ⟦settling_30msps.wc⟧ (of five corners) | ⟦energy30⟧ pJ |
+| 10 MS/s | 10 µA | 0.67 mW | 0.0076% of FS at tt (of tt, ss_cold, ff_hot) | 67 pJ |
+| 20 MS/s | 20 µA | 1.29 mW | 0.032% of FS at ss_hot (of five corners) | 65 pJ |
+| 30 MS/s | 30 µA | 1.91 mW | 0.140% of FS at ss_hot (of five corners) | 64 pJ |
 
 The power limit at 20 MS/s, 1.5 mW, is 75 pJ a conversion, and the own power rows hold 10 and
 30 MS/s to the same energy. At 10 MS/s the stage spends a little more a conversion, since the
@@ -132,17 +132,17 @@ an offset. Over the 30 mismatch runs at tt of the run named under Performance:
 
 | figure | mean | 3σ | range of mean ± 3σ |
 |---|---|---|---|
-| output offset | ⟦off.mean⟧ mV | ⟦off.3s⟧ mV | ⟦off.range⟧ mV |
-| the same, referred to the stage input | ⟦offin.mean⟧ mV | ⟦offin.3s⟧ mV | ⟦offin.range⟧ mV |
-| gain error | ⟦gain.mean⟧% | ⟦gain.3s⟧% | ⟦gain.range⟧% |
-| worst residue error with the offset removed | ⟦noff.mean⟧% of FS | ⟦noff.3s⟧% of FS | up to ⟦noff.top⟧% of FS |
-| worst residue error with the offset in | ⟦won.mean⟧% of FS | ⟦won.3s⟧% of FS | up to ⟦won.top⟧% of FS |
+| output offset | −0.44 mV | 5.5 mV | −6.0 to +5.1 mV |
+| the same, referred to the stage input | −0.22 mV | 2.8 mV | −3.0 to +2.6 mV |
+| gain error | +0.005% | 0.020% | −0.016 to +0.025% |
+| worst residue error with the offset removed | 0.012% of FS | 0.021% of FS | up to 0.034% of FS |
+| worst residue error with the offset in | 0.19% of FS | 0.47% of FS | up to 0.66% of FS |
 
 Nearly all of the mismatch error is offset. The input pair, the folding sinks and their CMC share
 contribute about equally, and the boost amplifiers and loads the rest (the offset-budget note has the
 split). A stage offset adds the same voltage to every residue. The next stage's comparators see it
 as a shift of their input, which the ±Vref/4 redundancy of the 1.5-bit stages absorbs, since
-⟦off.abs⟧ mV is small against 100 mV, and the digital correction then carries it through as a fixed offset of
+6 mV is small against 100 mV, and the digital correction then carries it through as a fixed offset of
 the converter. It adds no nonlinearity, so the stage is held to its offset-free error, and the
 converter's offset is a system figure.
 
@@ -150,15 +150,15 @@ converter's offset is a system figure.
 
 | part | tt, mW at 20 MS/s |
 |---|---|
-| whole stage, supply plus references, VCM and IBIAS | ⟦power.tt⟧ |
-| OTA core | ⟦pw.core⟧ |
-| boost amplifiers | ⟦pw.boost⟧ |
-| bias | ⟦pw.bias⟧ |
-| logic, clock drivers, sub-ADC and references | about ⟦pw.rest⟧ |
+| whole stage, supply plus references, VCM and IBIAS | 1.29 |
+| OTA core | 0.87 |
+| boost amplifiers | 0.24 |
+| bias | 0.06 |
+| logic, clock drivers, sub-ADC and references | about 0.12 |
 
 The whole-stage figure comes from the residue bench and the OTA, boost and bias figures from the
 ota_ac bench at tt, both in the run named under Performance. The logic figure is the difference, an
-estimate. The OTA core draws more than its first budget of 0.89 mW because its tail was raised by a
+estimate. The OTA core stays inside its first budget of 0.89 mW although its tail was raised by a
 quarter for 30 MS/s (the rate-mode note), and the boost amplifiers draw about three times their first
 budget, because the NMOS-cascode boost amplifiers dominated the amplify-phase noise until their tails
 were raised from 5 to 28 µA.
@@ -180,23 +180,23 @@ off. Both are read 20 ns after P2 rises.
 
 | parameter | block simulation | tt |
 |---|---|---|
-| GBW | loop gain of the amplify-phase loop: crossover β·GBW, and β from the loop gain over the OTA gain at 1 MHz | ⟦m.gbw⟧ Mrad/s (⟦m.gbwmhz⟧ MHz) |
-| SR | OTA in its amplify-phase load, input swung through ±0.4 V | ⟦m.sr⟧ V/µs |
-| A0 | OTA with its CMFB and amplify-phase load, at 1 Hz | ⟦m.a0⟧ dB |
-| β | as for GBW | ⟦m.beta⟧ |
+| GBW | loop gain of the amplify-phase loop: crossover β·GBW, and β from the loop gain over the OTA gain at 1 MHz | 1298 Mrad/s (207 MHz) |
+| SR | OTA in its amplify-phase load, input swung through ±0.4 V | 142 V/µs |
+| A0 | OTA with its CMFB and amplify-phase load, at 1 Hz | 85.1 dB |
+| β | as for GBW | 0.403 |
 | offset | OTA held at zero output by a servo | 0 (below 1 µV at nominal) |
-| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | ⟦m.noise⟧ µV rms (⟦m.noisetot⟧ µV with kT/C) |
-| comparator threshold errors | sub-ADC alone, bisection | ⟦m.thh⟧ mV, ⟦m.thl⟧ mV |
+| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | 107 µV rms (124 µV with kT/C) |
+| comparator threshold errors | sub-ADC alone, bisection | −0.2 mV, +0.2 mV |
 
-At tt the model agrees with the transistors within ⟦model_agreement.tt⟧% of full scale on those 13 inputs, and its
-own residue error is ⟦model_residue.tt⟧%, against ⟦m.circuit⟧% on transistors. With its noise on (kT/C of Cs and Cf and
+At tt the model agrees with the transistors within 0.012% of full scale on those 13 inputs, and its
+own residue error is 0.0088%, against 0.0036% on transistors. With its noise on (kT/C of Cs and Cf and
 the amplify-phase noise), a 10-bit pipeline with this stage's model first and an ideal back end
-reaches ⟦pipeline_sndr.tt⟧ dB SNDR on a coherent sine of 0.39 V amplitude, 1031 cycles in 4096 points.
+reaches 60.5 dB SNDR on a coherent sine of 0.39 V amplitude, 1031 cycles in 4096 points.
 
 With the PMOS load replica of the bias generator drawn at twice its width, every current mirrored
 from it halves, the OTA tail among them. The core drawn for 30 MS/s still settles at tt with half its
 bias: on a patched copy the stage read 0.040% and the model 0.065% of full scale there, inside the
-limit. So the planted fault (half_tail_bias) is aimed at the model bench's slew rate, held at the
+limit (measured at commit ed83b81, before the core took its wide fingers). So the planted fault (half_tail_bias) is aimed at the model bench's slew rate, held at the
 122 V/µs that the sizer assumes (90 V/µs under the fault), and at the residue at ss_hot with IBIAS
 10% low (0.32% under the fault). The faults check of the run named under Performance catches both.
 
@@ -220,16 +220,16 @@ at zero until dout_valid rises on the 10th edge after release, and a code of 2'b
 The logic bench runs it around the pipeline model with noise on and compares every word with an exact
 reconstruction of the same stage codes, and a second bench checks reset and X propagation. The flow
 bench takes it through the kit's stock OpenROAD flow and times the routed design at the slow
-(1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate: ⟦flow.cells⟧ cells in ⟦flow.area⟧ µm², with
-⟦logic_setup_slack.tt⟧ ns of setup slack at the slow corner and ⟦logic_hold_slack.tt⟧ ns of hold slack at the fast corner, and no
+(1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate: 283 cells in 7245 µm², with
+37.2 ns of setup slack at the slow corner and 0.0559 ns of hold slack at the fast corner, and no
 routing or antenna violation. The flow's own `make lvs` compares nothing on this platform, so
 flow/lvs.sh runs the kit's KLayout LVS deck in deep mode on the routed GDS against a CDL of the final
-netlist, which reports ⟦logic_lvs_deck.tt⟧ mismatches. The row logic_lvs stays on the pending list with that reason.
+netlist, which reports 0 mismatches. The row logic_lvs stays on the pending list with that reason.
 
 ## Settling sweep
 
 `make settling-sweep` sweeps IBIAS from 12 to 30 µA at tt and ss_hot (run at commit ed83b81, on the
-final design). At each point the model bench's block simulations give GBW, SR and β, the loop bench
+resized core before it took its wide fingers, and not repeated since). At each point the model bench's block simulations give GBW, SR and β, the loop bench
 gives its own crossover, and a settling run of the whole stage on transistors times a full-scale
 step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has the tables that the command
 wrote. Fed with the same bias current, the loop bench's crossover equals β·GBW at every point, so
@@ -252,15 +252,16 @@ the specification at every corner (see above).
 
 ## Layout
 
-The OTA core is drawn by layout/ota_core.py (`make layout`) in 100 × 120 µm. The input pair is a
-two-dimensional common centroid, four units of five fingers of each device in ABBA over BAAB with a dummy finger at
+The OTA core is drawn by layout/ota_core.py (`make layout`) in 100 × 175 µm. The input pair is a
+two-dimensional common centroid, four units of three 22.5 µm fingers of each device in ABBA over BAAB with a dummy finger at
 each end of both rows. The sinks form a cross-coupled quad, and the loads, cascodes and CMC devices
 are interdigitated in pairs. Substrate and well ties run along every row, so no N+ area lies more
-than 9.6 µm from a substrate tie (LU.b allows 20 µm). The core is clean in the kit's KLayout DRC
+than 10.2 µm from a substrate tie (LU.b allows 20 µm), and an NWell tie runs between every two PMOS
+rows for LU.a. The core is clean in the kit's KLayout DRC
 deck and matches its schematic in LVS (`signoff run signoff/ota_core.toml`), and our own script
 (`make layout-rules`) measures LU.b and the wide-metal spacing rules again. Extraction is
-capacitance only. It puts ⟦wire.x⟧ fF of wiring on the X folding nodes, ⟦wire.y⟧ fF on the Y nodes,
-⟦wire.out⟧ fF on the outputs and ⟦wire.in⟧ fF on the inputs (the extracted netlist of
+capacitance only. It puts 106 and 105 fF of wiring on the X folding nodes, 38 and 37 fF on the Y nodes,
+46 and 46 fF on the outputs and 30 and 24 fF on the inputs (the extracted netlist of
 `signoff run signoff/ota_core.toml` in the run named under Performance).
 
 ![OTA core layout](img/ota_core_layout.png)
@@ -285,7 +286,7 @@ For 30 MS/s (ts = 12.8 ns, the read at 13.3 ns less the sub-DAC switch) the same
 | conventional | 249.9 MHz | 3.93 mS | 523 µA |
 
 The two GBW figures differ by exactly 1/(β·ts), and the revised tail is 11.6% lower at both rates.
-The core is drawn for 30 µA: its tail runs 400 µA at 20 µA and tt, and about 600 µA at 30 µA and
+The core is drawn for 30 µA: its tail runs about 390 µA at 20 µA and tt, and about 600 µA at 30 µA and
 ss_hot, where the input pair sits at gm/ID = 16. That is more than the revised model asks for at
 ss_hot, because the step starts beyond zero and the output then slews below the block's SR (see the
 settling sweep).

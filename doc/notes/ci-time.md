@@ -56,38 +56,80 @@ took. A run is charged to within about one sampling period of its CPU time.
 We measured both configurations on a clean clone of commit 2029096 (`make tables layout` first), one
 after the other on this machine while other simulations shared it, from the clone's root:
 
-    python3 doc/cpu_by_bench.py -- signoff run signoff/gadres.toml -j 4 --out build/signoff/gadres-2
-    python3 doc/cpu_by_bench.py -- signoff run signoff/ota_core.toml -j 4 --out build/signoff/ota_core-2
+    python3 doc/cpu_by_bench.py -- signoff run signoff/gadres.toml -j 4 --out build/signoff/gadres-4
+    python3 doc/cpu_by_bench.py -- signoff run signoff/ota_core.toml -j 4 --out build/signoff/ota_core-4
 
-Both ended in SIGNOFF PASS. gadres took 2069 s of wall time and 7250 CPU seconds, ota_core 13 s and
-31 CPU seconds.
+Both ended in SIGNOFF PASS. gadres took 1975 s of wall time and 7010 CPU seconds, ota_core 31 CPU
+seconds. An earlier run of the same command gave 7250 CPU seconds, but the script then counted a
+process twice when it ended within one sampling period of a child that it had reaped, as a shell
+does around a simulator. The script now charges a reaped child with all that was charged below it,
+and a test holds that case.
 
 | gadres bench | CPU s | runs | CPU s a run |
 |---|---:|---:|---:|
-| residue | 2804 | 40 | 70 |
-| threshold | 2274 | 35 | 65 |
-| loop | 1131 | 65 | 17 |
-| comparator | 329 | 30 | 11 |
-| flow | 134 | 1 | |
-| model | 101 | 1 | |
-| ota_ac | 26 | 5 | 5 |
+| residue | 2701 | 40 | 68 |
+| threshold | 2170 | 35 | 62 |
+| loop | 1091 | 65 | 17 |
+| comparator | 335 | 30 | 11 |
+| model | 103 | 1 | |
+| flow | 69 | 1 | |
+| ota_ac | 29 | 5 | 6 |
 | noise | 16 | 5 | 3 |
 | tracking | 7 | 5 | 1 |
 | logic | 1 | 1 | |
 | fault swapped_high_taps | 318 | | |
-| fault half_tail_bias_model | 158 | | |
-| fault half_tail_bias_residue | 69 | | |
+| fault half_tail_bias_model | 92 | | |
+| fault half_tail_bias_residue | 67 | | |
 | fault correction_overlap | 2 | | |
-| total | 7250 | | |
-
-The lines above add up to 119 s more than the total. The script of this run counted a process twice
-when it ended within one sampling period of a child that it had reaped, as a shell does around a
-simulator. The simulator rows are direct children of signoff and are not touched, but the flow, model
-and fault lines may be high by up to that amount. The script now charges a reaped child with all that
-was charged below it, and a test holds that case.
+| rest | 10 | | |
+| total | 7010 | | |
 
 The ota_core run spent 15 s in its ota_ac rows (3 runs), 2 s in its fault and 13 s in signoff
 itself (extraction, LVS, DRC).
+
+### With the rate modes
+
+The rate modes add 5 residue runs (three at 10 MS/s, which simulate twice as long, and two with the
+bias current off nominal), 1 loop run and 6 ota_ac runs, and the core drawn for 30 µA first carried
+285 devices in its extraction, one a finger, against 174 before. A clean clone of commit c323326,
+measured as the baseline was (`-j 4`), took 8923 CPU seconds, 27% over the baseline, and every
+stage simulation was slower: a residue run 86 s against 68 s, a loop run 24 s against 17 s. Two cuts
+were tried on that design and did not count:
+
+- The loop bench's sweeps from 1 MHz in place of 10 kHz gave the same margins to 0.0001°, but no
+  time: a run is 14 operating points and almost nothing else (a copy with two points a decade took
+  26.1 s against 25.5 s).
+- Six wake-up cycles in place of eight in the residue bench moved the error by up to 0.008% of full
+  scale (30 MS/s at ss_hot), four times the 0.002% a residue is judged by.
+
+The core is now drawn with wide fingers (205 devices, the layout note), a change of the design that
+was judged again in full. The final head was measured inside `.ci/run` on a clean clone of commit
+a4234f1 with CI=true and an empty HOME, where signoff uses every core:
+
+    python3 doc/cpu_by_bench.py --table ci.md -- bash .ci/run
+
+It ended SIGNOFF PASS for both configurations in 1101 s of wall time. Side by side, in CPU seconds:
+
+| bench | 2029096 | c323326 | a4234f1 |
+|---|---:|---:|---:|
+| residue | 2701 | 3891 | 3309 |
+| threshold | 2170 | 2254 | 1923 |
+| loop | 1091 | 1601 | 1214 |
+| comparator | 335 | 324 | 326 |
+| model | 103 | 120 | 98 |
+| flow | 69 | 76 | 74 |
+| ota_ac (both configurations) | 44 | 87 | 99 |
+| noise | 16 | 28 | 21 |
+| tracking | 7 | 9 | 7 |
+| logic | 1 | 1 | 1 |
+| faults | 480 | 517 | 502 |
+| benches and faults | 7018 | 8908 | 7575 |
+| growth over 2029096 | | +27% | +7.9% |
+
+The column of c323326 holds gadres alone (its ota_core run was not taken by the script), and that of
+a4234f1 also holds 1 s under an unmapped label. Outside the benches, `.ci/run` spent 67 CPU seconds
+on the tables, the layout, pytest and signoff's own work. The residue bench stays the largest part,
+its 30 mismatch samples alone about 2200 CPU seconds.
 
 ## Threshold bench search
 
@@ -124,8 +166,8 @@ the first of the two clean-clone runs, whose figures the second repeated exactly
 Of the 60 mismatch figures one moved (sample 21, high threshold, −2.930 to −3.320 mV). The mean ±
 3 sigma of the high threshold went from −15.66 to +19.31 mV to −15.71 to +19.33 mV, and that of the
 low threshold stayed at −20.44 to +18.36 mV. The largest change of any figure is 0.39 mV, under the
-0.5 mV that a threshold is judged by. The 36 runs took 1920 CPU seconds, 53 s a run against 65 s in
-the baseline, which saves about 420 CPU seconds of CI.
+0.5 mV that a threshold is judged by. The 36 runs took 1920 CPU seconds, 53 s a run against 62 to 65 s in
+the baseline runs, which saves about 300 to 420 CPU seconds of CI on that design.
 
 We also tried reltol 2e-3 on top of this, which brought a run down to 39 s. It does not count. In
 mismatch sample 3 the transient stopped more than 1 ns off the decision times and the bench printed

@@ -28,6 +28,15 @@ fixed levels leave. The core is now drawn for 30 µA at the densities that the f
 20 µA, so its current sources keep their saturation at 30 MS/s and run at two thirds of that density
 at 20 MS/s. The bias replicas run two thirds of their first current at 20 µA for the same densities.
 
+The wider core carried 285 devices in its extraction, one a finger, against 174 before, and every
+stage simulation slowed by a quarter to a third. It is now drawn with wide fingers (205 devices), which
+took 13% off a residue run and 26% off a loop run (the CI-time note). This is a change of the design,
+not of a bench, and its figures moved: the wider tail and load fingers run about 3% less current
+against the replica's narrower finger, so power at 20 MS/s and tt fell from 1.33 to 1.29 mW and the
+residue at 30 MS/s and tt rose from 0.009% to 0.015% of full scale (`signoff sim
+signoff/gadres.toml residue loop --corner tt --samples 0`, before and after). Every row was judged
+again on the final design.
+
 ## Attempts at 30 MS/s
 
 Each row is `signoff sim signoff/gadres.toml residue --samples 0` at that step, worst residue error
@@ -39,12 +48,16 @@ at 30 MS/s in % of full scale (limit 0.15). The first two ran with the core on i
 | first cut, I·R levels (CI run of 8aa77aa) | 0.32 | | 1.05 | 0.058 | |
 | VDD-fraction levels, every core device 1.5 times as wide | 0.059 | 0.100 | 0.277 | 0.011 | 0.056 |
 | tail 345 µm (400 µA at 20 µA and tt), input pair 270 µm | 0.018 | | 0.089 | | |
-| the same, drawn and extracted | 0.0074 | 0.042 | 0.079 | 0.009 | 0.010 |
+| the same, drawn and extracted (commit ed83b81) | 0.0074 | 0.042 | 0.079 | 0.009 | 0.010 |
+| the same with wide fingers, in `.ci/run` at commit a4234f1 | 0.015 | 0.053 | 0.140 | 0.009 | 0.012 |
 
 The second step left ss_hot at 0.28%, where the loop's crossover gave τ = 1.9 ns and the step still
 needed about 2 ns of slewing. The third raised the tail by a quarter and widened the pair to keep
 its gm/ID, which added 0.1 mW at 20 MS/s (1.34 mW against the 1.5 mW limit) and brought ss_hot to
-0.079%. The final figures are in the datasheet.
+0.079%. The wide fingers that later cut the CI cost gave back most of that margin at ss_hot
+(0.140%). The tail and loads run about 3% less current with the wider fingers, and the layout's
+wiring changed with them; we did not separate the two. The row is still met at every corner, with 7% to spare at
+ss_hot. The final figures are in the datasheet.
 
 ## Failures met
 
