@@ -136,6 +136,10 @@ common-mode loops, which close through the X and Y nodes.
 
 ## Problems met
 
+- With the core's fingers widened to 15 to 22.5 µm for the rate modes, LU.a failed in 16 places:
+  parts of the P+ active in the middle of the load, cascode and input rows lay more than 20 µm from
+  an NWell tie, which ran only above and below each well. An NWell tie now runs between every two
+  PMOS rows.
 - KLayout went on with Via1 cuts of 0.195 µm (V1.a), because each corner of a cut was snapped to the
   5 nm grid on its own. Cuts are now placed by their snapped corner and drawn at exactly 0.19 µm.
 - pSD.b failed in the 0.24 µm gaps between the pSD of neighbouring PMOS units. One pSD rectangle now

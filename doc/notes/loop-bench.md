@@ -71,3 +71,12 @@ side). Its mirror devices are 0.6 µm × 0.5 µm, where the kit gives 7 mV of th
 pole and the crossing move from sample to sample. The rows phase_margin_mismatch,
 cm_phase_margin_mismatch and boost_phase_margin_mismatch hold all three margins to 60° in every sample
 at both corners.
+
+## Margin a turn off
+
+With the core drawn for 30 µA the differential margin at ff_cold read 445.2°, at 20 and at 30 µA
+(`signoff sim signoff/gadres.toml loop --samples 0`). ngspice's `cph` unwraps the phase from the
+first point of the sweep at 10 kHz, and at that corner the loop gain there already lay a whole turn
+away, so the phase at the crossing read +265° in place of −95°. A limit of at least 60° would have
+passed any such figure. Each margin is now folded into −180 to 180°, which gives 85.2° there and
+leaves the other corners as they were.
