@@ -38,6 +38,33 @@ cold crossings at 1.32 V, as at ff_cold. The power at fast and cold, 1.32 V,
 with slow passives reaches 1.52 mW. The specification states power at typical, 1.2 V and 27 C,
 where the stage draws 1.28 mW, so that figure is recorded and not held.
 
+## After the rate modes
+
+`make crossings` was run again on commit 3f2a9bd, with the core drawn for 30 µA and the cascode
+levels taken from the VDD divider. It now also runs every rate-mode row of those benches at each
+crossing (`--samples 0`, so the comparator's mismatch rows are left out).
+
+| figure | row limit | ss_cold_high | ff_hot_low | ss_hot_passives_fast | ff_cold_passives_slow |
+|---|---|---|---|---|---|
+| residue error at 20 MS/s, % FS | ≤ 0.15 | 0.0079 | 0.0094 | 0.014 | 0.0086 |
+| residue error at 30 MS/s, % FS (stretch) | ≤ 0.15 | 0.0084 | 0.038 | 0.073 | 0.013 |
+| residue error at 10 MS/s, % FS | ≤ 0.15 | 0.0096 | 0.0095 | 0.012 | 0.0085 |
+| residue error with IBIAS 18 / 22 µA, % FS | ≤ 0.15 | 0.011 / 0.0056 | 0.010 / 0.0093 | 0.019 / 0.013 | 0.011 / 0.0065 |
+| DC gain, dB | ≥ 66 | 89.5 | 80.2 | 79.6 | 89.5 |
+| DC gain at VCM ± 0.2 V at 30 / 10 µA, dB | ≥ 66 | 87.1 / 90.4 | 70.7 / 77.3 | 71.8 / 73.8 | 86.7 / 90.6 |
+| phase margin, CM and boost, degrees | ≥ 60 | 88.6, 78.1, 73.1 | 86.5, 82.2, 75.7 | 88.3, 81.5, 74.7 | 87.2, 78.7, 73.6 |
+| the same at 30 µA, degrees | ≥ 60 | 89.7, 77.3, 70.5 | 87.0, 82.3, 76.5 | 89.1, 81.7, 75.4 | 87.9, 77.9, 71.0 |
+| tracking time constant, ns | ≤ 2.3 | 0.78 | 0.92 | 1.10 | 0.65 |
+| thresholds in the stage, mV | ±50 | +1.4 / −1.4 | −0.2 / −0.2 | −1.8 / +1.8 | +3.7 / −3.7 |
+| strobe after PH1E, ps | ≥ 0 | 100.6 | 98.9 | 162.1 | 68.0 |
+| power at 10, 20 and 30 MS/s, mW | 0.75, 1.5, 2.25 at tt only | 0.66, 1.32, 1.97 | 0.64, 1.23, 1.81 | 0.54, 1.08, 1.61 | 0.80, 1.53, 2.26 |
+
+Every row that holds at every corner holds at the four crossings, and so do the rate-mode rows. The
+power at fast and cold, 1.32 V, with slow passives is over the three power limits (0.80, 1.53 and
+2.26 mW), which `make crossings` reports as missed, so the target ends with an error. The
+specification states power at typical, 1.2 V and 27 C, where the stage draws 0.67, 1.29 and 1.91 mW,
+so these figures are recorded and not held.
+
 ## Failure met
 
 The first run printed a strobe lag of −33 ns for the 30 MS/s residue at ff_cold_passives_slow. The
