@@ -75,3 +75,12 @@ for a point whose output difference misses its target by 10 mV or more.
 **Output common mode at 30 µA.** With the tail widened and the sinks not, the CMC quarter of the
 sinks carried 160 µA against 357 µA on VBN at ss_hot, at the edge of its range, and the output
 common mode sat 29 mV high. The VBN sinks went from 42 to 44 fingers.
+
+**The half-tail fault no longer caught at tt.** With the PMOS load replica drawn at twice its width
+every current mirrored from VBP halves. On the first cut that failed residue_typical and the model's
+own residue row. The core drawn for 30 µA settles well enough at half its bias that a patched copy
+at commit ed83b81 read 0.040% on transistors and 0.065% on the model at tt, so neither row caught it.
+The design stays as it is. The fault's two entries now aim at the model bench's slew rate, held at
+the 122 V/µs that the sizer assumes (90 V/µs under the fault), and at the residue at ss_hot with
+IBIAS 10% low, which reads 0.32% under the fault (`signoff sim signoff/gadres.toml model residue
+--corner tt --samples 0` and `residue --corner ss_hot,ss_cold --samples 0` on the patched copy).
