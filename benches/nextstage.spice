@@ -36,3 +36,12 @@ XMHFNP BFN HOLDB LEVN VDD sg13_lv_pmos w=25u l=0.4u ng=5
 XMTP TOPP VDD VCMI2 VSS sg13_lv_nmos w=10u l=0.3u ng=2
 XMTN TOPN VDD VCMI2 VSS sg13_lv_nmos w=10u l=0.3u ng=2
 .ends nextstage
+
+* next stage's switch drivers: the path from P2 to our own PH2, so its switches close as a
+* converter's next stage would, a few tens of ps either side of our feedback switches
+.subckt nextstage_clock P2 SAMPLE SAMPLEB VDD VSS
+XIN P2 P2BAR VDD VSS logic_inv wn=1u wp=2u
+XDRIVER P2BAR SAMPLE SAMPLEB VDD VSS logic_driver scale=1
+XCWS SAMPLE VSS cparasitic c=40f
+XCWSB SAMPLEB VSS cparasitic c=40f
+.ends nextstage_clock

@@ -51,7 +51,7 @@ RINN vinns vinn 50
 
 XDUT vinp vinn voutp voutn vrefp vrefn vcmpin ibias p1 p1e p2 dh dl vdd 0 gadres
 
-* next stage: its capacitors arrive holding our previous residue
+* next stage: its capacitors arrive holding our previous residue, its switches driven as ours
 VLEV levd 0 pwl(0 0 {(warm+1)*per+1n} 0 {(warm+1)*per+1.2n} 0.4 {(warm+2)*per+1n} 0.4
 + {(warm+2)*per+1.2n} -0.4 {(warm+3)*per+1n} -0.4 {(warm+3)*per+1.2n} 0.4
 + {(warm+4)*per+1n} 0.4 {(warm+4)*per+1.2n} -0.2 {(warm+5)*per+1n} -0.2
@@ -62,8 +62,7 @@ VLEV levd 0 pwl(0 0 {(warm+1)*per+1n} 0 {(warm+1)*per+1.2n} 0.4 {(warm+2)*per+1n
 BLEVP levp 0 v = v(vcms) + v(levd)/2
 BLEVN levn 0 v = v(vcms) - v(levd)/2
 VCMI2 vcmi2 0 pwl(0 0 20n {0.3*vdd})
-VSAMP samp 0 pulse(0 {vdd} {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
-VSAMPB sampb 0 pulse({vdd} 0 {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
+XNEXTCLK p2 samp sampb vdd 0 nextstage_clock
 VHOLD hold 0 pulse(0 {vdd} 0 0.2n 0.2n {half-1.7n} {per})
 VHOLDB holdb 0 pulse({vdd} 0 0 0.2n 0.2n {half-1.7n} {per})
 XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
@@ -79,7 +78,7 @@ XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
 .csparam first={warm}
 
 .save v(voutp) v(voutn) v(p2) v(dh) v(dl) v(vd) v(vrefp) v(vrefn) v(vcmpin) v(ibias) i(vsup) i(vrefps) i(vrefns) i(vcms)
-.save v(xdut.ph1e) v(xdut.strobe)
+.save v(xdut.ph1e) v(xdut.strobe) v(xdut.ph2) v(samp)
 
 .control
 set num_threads=1
@@ -98,6 +97,7 @@ wrdata residue_wave.txt v(voutp) v(voutn) v(p2)
 * samples for the residue error, written for the post script
 echo "gadres residue samples" > residue_samples.txt
 echo "vdd $&vddv fs $&fsv tamp $&tampv" >> residue_samples.txt
+let excursion_mv = 0
 let k = first
 while k < ncyc
   let tin = k*perv + 10n
@@ -118,6 +118,23 @@ while k < ncyc
   meas tran vrn find v(vrefn) at=$&tread
   let vout = vop - von
   let vref = vrp - vrn
+
+  * output where PH2 closes the loop, the far end of the non-overlap
+  let tclose = -1
+  let vclosep = 1e9
+  let vclosen = 0
+  meas tran tclose when v(xdut.ph2)=$&halfvdd rise=1 td=$&tin
+  if tclose > tin
+    meas tran vclosep find v(voutp) at=$&tclose
+    meas tran vclosen find v(voutn) at=$&tclose
+  end
+  let vclose = vclosep - vclosen
+  if abs(vclose) > 10
+    let excursion_mv = 1e9
+  end
+  if 1e3*abs(vclose) > excursion_mv
+    let excursion_mv = 1e3*abs(vclose)
+  end
   echo "cycle $&k vin $&vin vout $&vout dh $&vdh dl $&vdl vref $&vref" >> residue_samples.txt
   let k = k + 1
 end
@@ -135,6 +152,21 @@ if tsample > tedge
     let strobe_lag_ps = 1e12*(tstrobe - tsample)
     echo "strobe_lag_ps = $&strobe_lag_ps"
   end
+end
+
+* next stage's switches against our feedback switches
+let tph2 = -1
+let tnext = -1
+meas tran tph2 when v(xdut.ph2)=$&halfvdd rise=1 td=$&tedge
+meas tran tnext when v(samp)=$&halfvdd rise=1 td=$&tedge
+if tph2 > tedge
+  if tnext > tedge
+    let nextstage_lag_ps = 1e12*(tnext - tph2)
+    echo "nextstage_lag_ps = $&nextstage_lag_ps"
+  end
+end
+if excursion_mv < 1e6
+  echo "excursion_mv = $&excursion_mv"
 end
 
 * power from supply, references, VCM and bias, over the measured cycles

@@ -36,8 +36,7 @@ XDUT vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 dh dl vdd 0 gadres
 
 * next stage, holding mid-scale levels while we sample
 VCMI2 vcmi2 0 {0.3*vdd}
-VSAMP samp 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 23.3n 50n)
-VSAMPB sampb 0 pulse({vdd} 0 24.9n 0.2n 0.2n 23.3n 50n)
+XNEXTCLK p2 samp sampb vdd 0 nextstage_clock
 VHOLD hold 0 pulse({vdd} 0 23.5n 0.2n 0.2n 26.3n 50n)
 VHOLDB holdb 0 pulse(0 {vdd} 23.5n 0.2n 0.2n 26.3n 50n)
 XNEXT voutp voutn vcmi2 vcms vcms samp sampb hold holdb vdd 0 nextstage

@@ -67,8 +67,7 @@ VLEV levd 0 pwl(0 0 {(warm+1)*per+1n} 0 {(warm+1)*per+1.2n} 0.4 {(warm+2)*per+1n
 BLEVP levp 0 v = v(vcms) + v(levd)/2
 BLEVN levn 0 v = v(vcms) - v(levd)/2
 VCMI2 vcmi2 0 pwl(0 0 20n {0.3*vdd})
-VSAMP samp 0 pulse(0 {vdd} {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
-VSAMPB sampb 0 pulse({vdd} 0 {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
+XNEXTCLK p2 samp sampb vdd 0 nextstage_clock
 VHOLD hold 0 pulse(0 {vdd} 0 0.2n 0.2n {half-1.7n} {per})
 VHOLDB holdb 0 pulse({vdd} 0 0 0.2n 0.2n {half-1.7n} {per})
 XNEXT voutp voutn vcmi2 levp levn samp sampb hold holdb vdd 0 nextstage
