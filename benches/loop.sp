@@ -43,7 +43,7 @@ Velb elb 0 {vdd}
 * stage around the OTA
 Xbias ibias vbp vbn vx vy vbb vcmi vcmref vdd 0 bias
 Xsampler vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
-+ eh ehb ez ezb el elb vdd 0 sampler
++ ph1 ph1b eh ehb ez ezb el elb vdd 0 sampler
 Xota gn gp outp outn cmcgate xp xn yp yn gxpgate gxngate gypgate gyngate vbp vbn vdd 0 ota_core
 Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb

@@ -42,7 +42,7 @@ VELB elb 0 {vdd}
 
 XBIAS ibias vbp vbn vx vy vbb vcmi vcmref vdd 0 bias
 XSAMPLER vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
-+ eh ehb ez ezb el elb vdd 0 sampler
++ ph1 ph1b eh ehb ez ezb el elb vdd 0 sampler
 * OTA input gates, estimated
 CGP topp 0 0.11p
 CGN topn 0 0.11p

@@ -3,15 +3,15 @@
 .subckt gadres VINP VINN VOUTP VOUTN VREFP VREFN VCM IBIAS P1 P1E P2 DH DL VDD VSS
 
 * clocks and sub-DAC decode
-XLOGIC P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B EH EHB EZ EZB EL ELB STROBE CLEAR
-+ VDD VSS logic
+XLOGIC P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB
++ STROBE CLEAR VDD VSS logic
 
 * comparators at +-Vref/4
 XSUBADC VINP VINN VREFP VREFN STROBE CLEAR DH DHB DL DLB VDD VSS subadc
 
 * capacitors and switches
 XSAMPLER VINP VINN TOPP TOPN VOUTP VOUTN VCMI VREFP VREFN VCM PH1 PH1B PH1E PH1EB PH2 PH2B
-+ EH EHB EZ EZB EL ELB VDD VSS sampler
++ RESET RESETB EH EHB EZ EZB EL ELB VDD VSS sampler
 
 * amplifier
 * TOPP carries Cf from VOUTP, so it drives the inverting input.

@@ -39,7 +39,8 @@ XBAR1 BAR0 BAR1 VDD VSS logic_inv wn={scale*3.5u} wp={scale*7u} ; larger step, o
 XBAR2 BAR1 OUTB VDD VSS logic_inv wn={scale*14u} wp={scale*28u} ; as XOUT3
 .ends logic_driver
 
-.subckt logic P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B EH EHB EZ EZB EL ELB STROBE CLEAR VDD VSS
+.subckt logic P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB
++ STROBE CLEAR VDD VSS
 
 * bench clock inputs
 * small first stages, because the bench drives each clock through 50 Ohm
@@ -52,6 +53,15 @@ XIN2 P2 P2BAR VDD VSS logic_inv wn=1u wp=2u ; as XIN1
 XPH1 P1BAR PH1 PH1B VDD VSS logic_driver scale=1 ; 1 pF
 XPH1E P1EBAR PH1E PH1EB VDD VSS logic_driver scale=0.35 ; 0.3 pF
 XPH2 P2BAR PH2 PH2B VDD VSS logic_driver scale=1 ; 1 pF
+
+* output reset
+* Set by P1 and cleared by P2, so the outputs stay shorted through the non-overlap until the loop
+* closes, where the charge of the input switches on the summing nodes would otherwise run the
+* open-loop output up to 0.44 V the wrong way. Released two gates after PH2 closes Cf. It closes
+* with P1, never at the fall of P2, while the next stage may still be sampling.
+XRSET P1BAR RESETQB RESETQ VDD VSS logic_nand2
+XRCLR P2BAR RESETQ RESETQB VDD VSS logic_nand2
+XRESET RESETQB RESET RESETB VDD VSS logic_driver scale=1 ; about 0.8 pF of reset gates
 
 * sub-DAC decode
 XP2 P2BAR P2IN VDD VSS logic_inv wn=1u wp=2u ; drives three NAND3 inputs
@@ -82,6 +92,8 @@ XCWPH1E PH1E VSS cparasitic c=15f ; 100 um to the two top-plate gates
 XCWPH1EB PH1EB VSS cparasitic c=15f ; as XCWPH1E
 XCWPH2 PH2 VSS cparasitic c=40f ; 250 um along the feedback gates and the CMFB
 XCWPH2B PH2B VSS cparasitic c=40f ; as XCWPH2
+XCWRESET RESET VSS cparasitic c=30f ; 200 um to the output reset
+XCWRESETB RESETB VSS cparasitic c=30f ; as XCWRESET
 XCWEH EH VSS cparasitic c=20f ; 130 um to the sub-DAC gates on both sides
 XCWEHB EHB VSS cparasitic c=20f ; as XCWEH
 XCWEZ EZ VSS cparasitic c=20f ; as XCWEH

@@ -1,7 +1,7 @@
 * gadres sampler: Cs and Cf with bottom-plate sampling, sub-DAC and output reset
 
 .subckt sampler VINP VINN TOPP TOPN OUTP OUTN VCMI VREFP VREFN VCM PH1 PH1B PH1E PH1EB PH2 PH2B
-+ EH EHB EZ EZB EL ELB VDD VSS
++ RESET RESETB EH EHB EZ EZB EL ELB VDD VSS
 
 * Cs and Cf, four 250 fF units each (12.86 um square)
 * The MIM top plate goes to the summing node, where substrate coupling would lower beta.
@@ -58,9 +58,11 @@ XMDZNN BSN EZ  VCM VSS sg13_lv_nmos w=30u l=0.4u ng=6
 XMDZNP BSN EZB VCM VDD sg13_lv_pmos w=20u l=0.4u ng=4
 XMDLN BSN ELB VREFP VDD sg13_lv_pmos w=50u l=0.3u ng=10
 
-* output reset in P1
-XMRN OUTP PH1  OUTN VSS sg13_lv_nmos w=10u l=0.4u ng=2
-XMRP OUTP PH1B OUTN VDD sg13_lv_pmos w=20u l=0.4u ng=4
+* output reset from P1 until the loop closes
+* In the non-overlap the summing nodes stand up to 160 mV apart and the steered pair drives about
+* 200 uA a side into the reset at ss_hot. 160 ohm there leaves some 30 mV on the outputs.
+XMRN OUTP RESET  OUTN VSS sg13_lv_nmos w=50u l=0.4u ng=10
+XMRP OUTP RESETB OUTN VDD sg13_lv_pmos w=100u l=0.4u ng=20
 
 * estimated wiring
 XCWTP TOPP VSS cparasitic c=15f

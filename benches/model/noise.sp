@@ -44,7 +44,7 @@ VELB elb 0 {vdd}
 * stage around the OTA
 XBIAS ibias vbp vbn vx vy vbb vcmi vcmref vdd 0 bias
 XSAMPLER vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
-+ eh ehb ez ezb el elb vdd 0 sampler
++ ph1 ph1b eh ehb ez ezb el elb vdd 0 sampler
 XOTA topn topp outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vdd 0 ota_core
 XBOOST xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 XCMFB outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
