@@ -1,22 +1,36 @@
 # gadres build and check targets
 
+# Python packages live in a virtual environment under build/, first on PATH for every recipe, so
+# that signoff's post commands and command benches find them as python3 too.
+VENV := build/venv
+export VIRTUAL_ENV := $(CURDIR)/$(VENV)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RESIDUE_RUN := build/signoff/gadres.sim.residue/spec/residue/tt
 
-.PHONY: all tables size sim plots test pytest signoff clean layout layout-rules layout-png crossings \
+.PHONY: all venv tables size sim plots test pytest signoff clean layout layout-rules layout-png crossings \
 	settling-sweep
 
 all: tables size
 
-tables:
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+tables: venv
 	$(PYTHON) -m sizing.tables --out build/tables
 	$(PYTHON) -m sizing.delay_table --out build/tables
 
-# 20 MS/s and 30 MS/s: 0.8 of the half period less 0.5 ns for the sub-DAC switch
-size:
-	$(PYTHON) -m sizing.sizer --ts 19.5e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
-	$(PYTHON) -m sizing.sizer --ts 12.8e-9 --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
+# 20 MS/s and 30 MS/s, read at 0.8 of the half period after P2. The loop closes when PH2 does,
+# 0.41 ns after P2 at ss_hot (probe copy of the residue bench, doc/notes/ss-hot-settling.md).
+PH2_DELAY := 0.41e-9 "PH2 after P2 at ss_hot, residue bench (doc/notes/ss-hot-settling.md)"
+size: venv
+	$(PYTHON) -m sizing.sizer --ts 20e-9 --delay $(PH2_DELAY) --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
+	$(PYTHON) -m sizing.sizer --ts 13.33e-9 --delay $(PH2_DELAY) --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
 
 sim: layout
 	signoff sim signoff/gadres.toml residue --corner tt --samples 0
@@ -25,7 +39,7 @@ sim: layout
 plots: sim
 	$(PYTHON) doc/plots.py $(RESIDUE_RUN) --label "make sim: signoff sim signoff/gadres.toml residue --corner tt --samples 0"
 
-layout:
+layout: venv
 	$(PYTHON) layout/ota_core.py --out build/layout/ota_core.gds
 
 layout-rules: layout
@@ -49,12 +63,13 @@ settling-sweep: layout
 	-signoff sim benches/sweep.toml settling --corner tt,ss_hot --samples 0 --at ibias=$(SWEEP_BIAS) \
 	  -j 2 --out $(SWEEP_RUN)
 	$(PYTHON) doc/settling_sweep.py $(SWEEP_RUN) --corners tt,ss_hot --bias $(SWEEP_BIAS) \
-	  --command "make settling-sweep" --out doc/settling-sweep.md --plot doc/img/settling_sweep.png
+	  --command "make settling-sweep" --state "commit $$(git describe --always --dirty)" \
+	  --out doc/settling-sweep.md --plot doc/img/settling_sweep.png
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -115,6 +115,21 @@ def gbw_revised(n, beta, vswing, veff, ts):
     return ((n - 1) / beta + vswing / veff) / ts
 
 
+def slewing_time_measured(distance, slew, tau):
+    """Section 4.1 with SR and the time constant read from a waveform: slewing ends where the
+    exponential's slope, error/tau, has fallen to SR, so at an error of SR tau."""
+    require(distance=distance, slew=slew, tau=tau)
+    return max(0.0, distance / slew - tau)
+
+
+def settling_time_measured(distance, band, slew, tau):
+    """Slewing as above, then the error falls as exp(-t/tau) from SR tau (or the whole distance,
+    if that is smaller) into the band."""
+    require(distance=distance, band=band, slew=slew, tau=tau)
+    linear = min(distance, slew * tau)
+    return slewing_time_measured(distance, slew, tau) + tau * math.log(max(linear / band, 1.0))
+
+
 def response_revised(t, vstep, beta, veff, gbw):
     """Output of the revised model at time t, equations (17) and (24)."""
     require(vstep=vstep, beta=beta, veff=veff, gbw=gbw)
@@ -124,6 +139,30 @@ def response_revised(t, vstep, beta, veff, gbw):
         return rate * t
     amplitude = rate / (beta * gbw) if slewing > 0 else vstep
     return vstep - amplitude * math.exp(-beta * gbw * (t - slewing))
+
+
+def time_left(ts, delays):
+    """Settling time left once the stage's fixed delays are taken out of ts.
+
+    delays is a list of (seconds, source) pairs, and must hold at least one.
+    """
+    require(ts=ts)
+    if not delays:
+        raise SettlingError("missing parameter: delay (give 0 with its reason where there is none)")
+    total = 0.0
+    for value, source in delays:
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise SettlingError(f"delay is not a number: {value!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise SettlingError(f"delay must be zero or positive, got {value!r}")
+        if not str(source or "").strip():
+            raise SettlingError(f"delay {value:g} s has no source")
+        total += value
+    if total >= ts:
+        raise SettlingError(f"delays of {total * 1e9:.3g} ns leave nothing of ts = {ts * 1e9:.3g} ns")
+    return ts - total
 
 
 # Sections 4.2 and 4.3, power and design procedure

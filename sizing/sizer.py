@@ -62,7 +62,10 @@ OPTIONS = {
 
 def parser():
     parser = argparse.ArgumentParser(prog="python3 -m sizing.sizer", description=__doc__)
-    parser.add_argument("--ts", type=float, required=True, help="settling time, s")
+    parser.add_argument("--ts", type=float, required=True, help="read time from the bench's P2 edge, s")
+    parser.add_argument("--delay", nargs=2, action="append", required=True, metavar=("SECONDS", "SOURCE"),
+                        help="a fixed delay of the stage taken out of --ts, with where its figure comes from;"
+                             " repeat for each delay, 0 with a reason where there is none")
     parser.add_argument("--error", type=float, required=True, help="settling error e_SS,t, relative")
     parser.add_argument("--a0-db", type=float, help="DC gain; its error 1/(A0 beta) is taken out of --error")
     parser.add_argument("--vswing", type=float, required=True, help="largest output step, V differential")
@@ -138,7 +141,8 @@ def main(argv=None):
     cl = args.cl or load.total()
     a0 = 10 ** (args.a0_db / 20) if args.a0_db is not None else None
     try:
-        n, veff, results = settling.size(args.ts, args.error, beta, cl, args.vswing, gm_id, a0)
+        ts = settling.time_left(args.ts, args.delay)
+        n, veff, results = settling.size(ts, args.error, beta, cl, args.vswing, gm_id, a0)
     except settling.SettlingError as error:
         cli.error(str(error))
 
@@ -148,7 +152,9 @@ def main(argv=None):
     lines.append(f"  {'CL used':<32} {cl * 1e12:6.3f} pF" + ("  (given)" if args.cl else ""))
     lines.append("")
     lines.append("Target")
-    lines.append(f"  ts {args.ts * 1e9:.2f} ns, error {args.error:.3g}"
+    lines.append(f"  read {args.ts * 1e9:.2f} ns after P2")
+    lines += [f"  less {float(value) * 1e9:.3f} ns: {source}" for value, source in args.delay]
+    lines.append(f"  ts {ts * 1e9:.2f} ns, error {args.error:.3g}"
                  + (f", A0 {args.a0_db:g} dB" if a0 else ", A0 not given"))
     lines.append(f"  beta {beta:.4f}" + ("  (given)" if args.beta else f"  (Cf/(Cs+Cf+Cp))"))
     lines.append(f"  n = ln(1/e_SS) {n:.3f}, step {args.vswing:.3f} V, Veff/beta {veff / beta:.3f} V")
@@ -167,7 +173,7 @@ def main(argv=None):
                      f"{result.small_signal_time * 1e9:>9.2f}"
                      f"{settling.power(vdd, result.tail) * 1e3:>7.3f}")
     revised, conventional = results["revised"], results["conventional"]
-    lines.append(f"  difference {conventional.gbw - revised.gbw:.4e} rad/s, 1/(beta ts) {1 / (beta * args.ts):.4e} rad/s")
+    lines.append(f"  difference {conventional.gbw - revised.gbw:.4e} rad/s, 1/(beta ts) {1 / (beta * ts):.4e} rad/s")
     lines.append(f"  revised tail is {1 - revised.tail / conventional.tail:.1%} below the conventional one")
     if args.l is not None:
         for result in results.values():

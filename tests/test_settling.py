@@ -169,3 +169,80 @@ def test_revised_gbw_leaves_margin_when_the_linear_phase_starts_below_the_step()
     left = (VSWING - settling.response_revised(TS, VSWING, 0.43, veff, gbw)) / VSWING
     assert left == pytest.approx(ERROR * veff / (0.43 * VSWING), rel=1e-9)
     assert left == pytest.approx(0.7047 * ERROR, rel=1e-3)
+
+
+# Section 4.1 with SR and the time constant read from a waveform
+def test_measured_slewing_ends_where_the_exponential_slope_is_sr():
+    # 0.4 V at 100 V/us with 2.5 ns: slew down to 0.25 V, which takes 1.5 ns
+    assert settling.slewing_time_measured(0.4, 100e6, 2.5e-9) == pytest.approx(1.5e-9, rel=1e-12)
+    assert settling.slewing_time_measured(0.2, 100e6, 2.5e-9) == 0.0
+    band = 0.4 * 7.3e-4
+    expected = 1.5e-9 + 2.5e-9 * math.log(0.25 / band)
+    assert settling.settling_time_measured(0.4, band, 100e6, 2.5e-9) == pytest.approx(expected, rel=1e-12)
+    assert settling.settling_time_measured(0.2, band, 100e6, 2.5e-9) == pytest.approx(
+        2.5e-9 * math.log(0.2 / band), rel=1e-12)
+
+
+def test_measured_slewing_is_the_revised_model_with_tau_of_beta_gbw():
+    beta, veff, gbw, vstep = 0.43, 0.1333, 9.1e8, 0.44
+    tau = 1 / (beta * gbw)
+    slew = settling.slew_rate(veff, gbw)
+    assert settling.slewing_time_measured(vstep, slew, tau) == pytest.approx(
+        settling.slewing_time_revised(vstep, beta, veff, gbw), rel=1e-12)
+
+
+def test_measured_settling_time_matches_the_slope_limited_response():
+    slew, tau, distance = 100e6, 2.5e-9, 0.4
+    band = distance * 7.3e-4
+
+    def slope(t, v):
+        return [-min(slew, v[0] / tau)]
+
+    def inside(t, v):
+        return v[0] - band
+
+    inside.terminal = True
+    solution = solve_ivp(slope, (0, 50e-9), [distance], events=inside, max_step=1e-12, rtol=1e-10,
+                         atol=1e-15)
+    assert settling.settling_time_measured(distance, band, slew, tau) == pytest.approx(
+        solution.t_events[0][0], rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["distance", "band", "slew", "tau"])
+def test_measured_settling_without_a_figure_fails(name):
+    arguments = dict(distance=0.4, band=3e-4, slew=1e8, tau=2e-9)
+    arguments[name] = None
+    with pytest.raises(settling.SettlingError, match=f"missing parameter: {name}"):
+        settling.settling_time_measured(**arguments)
+
+
+# fixed delays of the stage
+def test_delays_come_off_the_settling_time():
+    delays = [(0.41e-9, "PH2 after P2 at ss_hot"), ("0.1e-9", "another")]
+    assert settling.time_left(20e-9, delays) == pytest.approx(19.49e-9, rel=1e-12)
+    assert settling.time_left(20e-9, [(0, "none at this corner")]) == 20e-9
+
+
+@pytest.mark.parametrize("delays", [None, []])
+def test_missing_delay_fails(delays):
+    with pytest.raises(settling.SettlingError, match="missing parameter: delay"):
+        settling.time_left(20e-9, delays)
+
+
+@pytest.mark.parametrize("delays", [[(20e-9, "as long")], [(25e-9, "longer")],
+                                    [(12e-9, "first"), (8e-9, "second")]])
+def test_delay_as_long_as_the_settling_time_fails(delays):
+    with pytest.raises(settling.SettlingError, match="leave nothing"):
+        settling.time_left(20e-9, delays)
+
+
+@pytest.mark.parametrize("delay, source, message", [
+    (-0.1e-9, "PH2", "zero or positive"),
+    (float("nan"), "PH2", "zero or positive"),
+    ("late", "PH2", "not a number"),
+    (0.41e-9, " ", "no source"),
+    (0.41e-9, None, "no source"),
+])
+def test_bad_delay_fails(delay, source, message):
+    with pytest.raises(settling.SettlingError, match=message):
+        settling.time_left(20e-9, [(delay, source)])

@@ -7,7 +7,7 @@ from sizing import corners, sizer, tables
 from test_tables import synthetic_table
 
 FIRST_CUT = ["--ts", "19.5e-9", "--error", "7.3e-4", "--beta", "0.43", "--cl", "2.5e-12",
-             "--vswing", "0.44", "--gm-id", "15"]
+             "--delay", "0", "the first cut's ts has its delays taken out", "--vswing", "0.44", "--gm-id", "15"]
 
 
 @pytest.fixture
@@ -129,3 +129,46 @@ def test_gm_id_without_tables_exits_non_zero(tmp_path, monkeypatch, capsys):
     assert stop.value.code != 0
     error = capsys.readouterr().err
     assert "table not found" in error and "make tables" in error
+
+
+def test_delays_come_off_the_read_time(first_cut, capsys):
+    arguments = list(first_cut)
+    index = arguments.index("--delay")
+    arguments[index:index + 3] = ["--delay", "0.41e-9", "PH2 after P2 at ss_hot", "--delay", "0.09e-9", "read"]
+    arguments[arguments.index("--ts") + 1] = "20e-9"
+    assert sizer.main(arguments) == 0
+    text = capsys.readouterr().out
+    assert "read 20.00 ns after P2" in text
+    assert "less 0.410 ns: PH2 after P2 at ss_hot" in text and "less 0.090 ns: read" in text
+    assert "ts 19.50 ns" in text
+    # the same as the first cut, whose 19.5 ns had them taken out already
+    assert row(text, "revised") == pytest.approx((9.113e8, 145.0, 2.278, 303.8), rel=1e-3)
+
+
+def test_missing_delay_exits_non_zero(first_cut, capsys):
+    arguments = list(first_cut)
+    index = arguments.index("--delay")
+    del arguments[index:index + 3]
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(arguments)
+    assert stop.value.code != 0
+    assert "--delay" in capsys.readouterr().err
+
+
+def test_delay_without_its_source_exits_non_zero(first_cut, capsys):
+    index = first_cut.index("--delay")
+    arguments = first_cut[:index] + ["--delay", "0.41e-9"] + first_cut[index + 3:]
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(arguments)
+    assert stop.value.code != 0
+    assert "--delay: expected 2 arguments" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("delay", ["19.5e-9", "30e-9"])
+def test_delay_as_long_as_ts_exits_non_zero(delay, first_cut, capsys):
+    arguments = list(first_cut)
+    arguments[arguments.index("--delay") + 1] = delay
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(arguments)
+    assert stop.value.code != 0
+    assert "leave nothing of ts" in capsys.readouterr().err

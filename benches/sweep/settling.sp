@@ -44,8 +44,7 @@ XDUT vinp vinn voutp voutn vrefp vrefn vcmpin ibias p1 p1e p2 dh dl vdd 0 gadres
 
 * next stage, its capacitors arriving empty (at its own mid level)
 VCMI2 vcmi2 0 pwl(0 0 20n {0.3*vdd})
-VSAMP samp 0 pulse(0 {vdd} {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
-VSAMPB sampb 0 pulse({vdd} 0 {half-0.1n} 0.2n 0.2n {half-1.7n} {per})
+XNEXTCLK p2 samp sampb vdd 0 nextstage_clock
 VHOLD hold 0 pulse(0 {vdd} 0 0.2n 0.2n {half-1.7n} {per})
 VHOLDB holdb 0 pulse({vdd} 0 0 0.2n 0.2n {half-1.7n} {per})
 XNEXT voutp voutn vcmi2 vcms vcms samp sampb hold holdb vdd 0 nextstage
@@ -57,13 +56,19 @@ BDIFF vout 0 v = v(voutp) - v(voutn)
 .csparam ncyc={warm+steps}
 .csparam first={warm}
 
-.save v(vout)
+.save v(vout) v(p2) v(xdut.ph2)
 
 .control
 set num_threads=1
 let tstop = ncyc*perv
 option reltol=1e-3
 tran 50p $&tstop 0 0.2n uic
+
+* waveform for benches/sweep/run.py
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+wrdata settling_wave.txt v(vout) v(p2) v(xdut.ph2)
 
 * The step runs from the shorted output of P1, read 2 ns before P2 rises, to the settled value,
 * read 1.5 ns before P2 falls. The settling time is the last time that the output lies outside
