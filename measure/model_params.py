@@ -13,10 +13,15 @@ FAILURE = re.compile(r"Error|error:|too small|aborted|singular matrix|simulation
 
 LOGS = {
     "ota": ("servo_diff_v", "gain_db", "slew_span_v", "slew_rise_s", "slew_fall_s"),
-    "loop": ("loop_1mhz", "ota_1mhz", "crossover_hz", "crossover_phase_deg"),
+    "loop": ("loop_1mhz", "ota_1mhz", "crossover_hz", "crossover_phase_deg", "step_10pct_s",
+             "step_1pct_s"),
     "noise": ("amplify_uvrms", "sampled_uvrms", "input_uvrms"),
     "comparator": ("high_threshold_v", "low_threshold_v"),
+    "clock": ("ph2_delay_s", "release_delay_s"),
 }
+
+# clock delays beyond this are a failed measure
+LONGEST_DELAY = 5e-9
 
 
 class ParameterError(Exception):
@@ -60,6 +65,7 @@ class ModelParameters:
     gbw: float
     crossover: float
     phase_margin: float
+    tau: float
     slew_rate: float
     offset: float
     amplify_noise: float
@@ -67,11 +73,13 @@ class ModelParameters:
     input_noise: float
     high_offset: float
     low_offset: float
+    ph2_delay: float
+    release_delay: float
 
     def verilog(self):
         """Parameter overrides of the stage model, as iverilog -P values."""
         return {
-            "GBW": self.gbw,
+            "TAU": self.tau,
             "SR": self.slew_rate,
             "A0": self.a0,
             "BETA": self.beta,
@@ -79,6 +87,8 @@ class ModelParameters:
             "NOISE_RMS": self.amplify_noise,
             "HIGH_OFFSET": self.high_offset,
             "LOW_OFFSET": self.low_offset,
+            "PH2_DELAY": self.ph2_delay,
+            "RELEASE_DELAY": self.release_delay,
         }
 
     def figures(self):
@@ -89,6 +99,8 @@ class ModelParameters:
             "gbw_mrad_s": self.gbw / 1e6,
             "crossover_mhz": self.crossover / (2 * math.pi * 1e6),
             "phase_margin_deg": self.phase_margin,
+            "tau_ns": 1e9 * self.tau,
+            "crossover_tau_ns": 1e9 / self.crossover,
             "sr_v_us": self.slew_rate / 1e6,
             "offset_uv": 1e6 * self.offset,
             "amplify_noise_uvrms": 1e6 * self.amplify_noise,
@@ -96,6 +108,8 @@ class ModelParameters:
             "noise_uvrms": 1e6 * self.input_noise,
             "threshold_high_error_mv": 1e3 * self.high_offset,
             "threshold_low_error_mv": 1e3 * self.low_offset,
+            "ph2_delay_ns": 1e9 * self.ph2_delay,
+            "release_delay_ns": 1e9 * self.release_delay,
         }
 
 
@@ -105,11 +119,17 @@ def _positive(log, name, value):
     return value
 
 
+def _delay(log, name, value):
+    if abs(value) >= LONGEST_DELAY:
+        raise ParameterError(f"{log}: {name} of {value:g} s is no clock delay")
+    return value
+
+
 def extract(folder):
-    """Model parameters from ota.log, loop.log, noise.log and comparator.log in folder."""
+    """Model parameters from the logs of the block decks in folder (ota.log, loop.log and so on)."""
     folder = Path(folder)
     logs = {log: read_figures(folder / f"{log}.log", names) for log, names in LOGS.items()}
-    ota, loop, noise, comparator = (logs[log] for log in LOGS)
+    ota, loop, noise, comparator, clock = (logs[log] for log in LOGS)
 
     # OTA alone: the servo holds the output at zero, so its input is minus the offset
     a0 = 10 ** (ota["gain_db"] / 20)
@@ -128,6 +148,18 @@ def extract(folder):
     crossover = 2 * math.pi * _positive("loop", "crossover_hz", loop["crossover_hz"])
     phase_margin = 180 + loop["crossover_phase_deg"]
 
+    # closed-loop step: one time constant from 10% to 1% of the step is ln(10) of it
+    first = _positive("loop", "step_10pct_s", loop["step_10pct_s"])
+    last = _positive("loop", "step_1pct_s", loop["step_1pct_s"])
+    if last <= first:
+        raise ParameterError("loop: the step reaches 1% before 10%")
+    tau = (last - first) / math.log(10)
+
+    # P2 to the loop closing: PH2 rises, and the output reset lets go (before P2 in a design that
+    # releases it with P1)
+    ph2_delay = _positive("clock", "ph2_delay_s", _delay("clock", "ph2_delay_s", clock["ph2_delay_s"]))
+    release_delay = _delay("clock", "release_delay_s", clock["release_delay_s"])
+
     amplify = 1e-6 * _positive("noise", "amplify_uvrms", noise["amplify_uvrms"])
     sampled = 1e-6 * _positive("noise", "sampled_uvrms", noise["sampled_uvrms"])
     total = 1e-6 * _positive("noise", "input_uvrms", noise["input_uvrms"])
@@ -139,6 +171,7 @@ def extract(folder):
 
     return ModelParameters(
         a0=a0, beta=beta, gbw=crossover / beta, crossover=crossover, phase_margin=phase_margin,
-        slew_rate=slew_rate, offset=offset, amplify_noise=amplify, sampled_noise=sampled,
-        input_noise=total, high_offset=high, low_offset=low,
+        tau=tau, slew_rate=slew_rate, offset=offset, amplify_noise=amplify, sampled_noise=sampled,
+        input_noise=total, high_offset=high, low_offset=low, ph2_delay=ph2_delay,
+        release_delay=release_delay,
     )

@@ -3,8 +3,10 @@
 // Real-number model of the gadres residue stage, one conversion per rising clk edge.
 // The edge samples vin onto Cs and Cf (with kT/C and amplifier noise when NOISE_ON is set),
 // the comparators pick D and the output is worked out at READ_TIME into the amplify phase.
-// The amplify phase starts from the charge shared between Cf, the parasitics and the next
-// stage's capacitors, slews at SR and then settles with 1/(BETA*GBW) towards the finite-gain value.
+// The loop takes over once PH2 has closed Cf and the output reset has let go, from zero if the
+// reset held the outputs until then and otherwise from the charge shared between Cf, the
+// parasitics and the next stage's capacitors. It slews at SR and then settles with the loop's
+// time constant TAU towards the finite-gain value.
 module gadres_stage #(
 `include "stage_parameters.svh"
   parameter real CS = 1e-12,
@@ -26,6 +28,10 @@ module gadres_stage #(
   localparam real C_SUM = CF / BETA - CS - CF;
   localparam real LOOP_GAIN = A0 * BETA;
 
+  // the output reset lets go after PH2 closes, so the outputs stay shorted until then
+  localparam int RESET_HELD = RELEASE_DELAY > PH2_DELAY;
+  localparam real LOOP_DELAY = RESET_HELD ? RELEASE_DELAY : PH2_DELAY;
+
   integer seed = SEED;
 
   function automatic real gaussian(input real sigma);
@@ -44,20 +50,21 @@ module gadres_stage #(
     shared_start = (a11 * b2 - a21 * b1) / (a11 * a22 - a12 * a21);
   endfunction
 
-  // slewing, then one pole, read at time t
+  // slewing, then one pole, read at time t after the loop takes over
+  // Slewing ends where the small-signal slope, error/TAU, has fallen to SR.
   function automatic real settled(input real from, input real target, input real t);
-    real rate, tau, step, direction, slewing;
-    rate = BETA * GBW * (1.0 + 1.0 / LOOP_GAIN);
-    tau = 1.0 / rate;
+    real step, direction, slewing;
     step = target - from;
     direction = step < 0.0 ? -1.0 : 1.0;
-    slewing = (step * direction - SR * tau) / SR;
-    if (slewing <= 0.0)
-      settled = target - step * $exp(-t * rate);
+    slewing = (step * direction - SR * TAU) / SR;
+    if (t <= 0.0)
+      settled = from;
+    else if (slewing <= 0.0)
+      settled = target - step * $exp(-t / TAU);
     else if (t < slewing)
       settled = from + direction * SR * t;
     else
-      settled = target - direction * SR * tau * $exp(-(t - slewing) * rate);
+      settled = target - direction * SR * TAU * $exp(-(t - slewing) / TAU);
   endfunction
 
   real sampled, dac, ideal, target, first;
@@ -75,11 +82,15 @@ module gadres_stage #(
     dac = (real'(high) + real'(low) - 1.0) * VREF;
     ideal = ((CS + CF) * sampled - CS * dac) / CF;
     target = (ideal + OFFSET / BETA) * LOOP_GAIN / (1.0 + LOOP_GAIN);
-    first = shared_start(sampled, dac, held);
+    // if/else, because vvp (Icarus 13.0) crashes on a ?: that calls the function
+    if (RESET_HELD != 0)
+      first = 0.0;
+    else
+      first = shared_start(sampled, dac, held);
 
     code <= {1'b0, high} + {1'b0, low};
     start <= first;
-    residue <= settled(first, target, READ_TIME);
+    residue <= settled(first, target, READ_TIME - LOOP_DELAY);
   end
 
 endmodule

@@ -19,8 +19,9 @@ module model_pipeline_tb #(
   logic [1:0] flash_code;
 
   gadres_pipeline #(
-    .GBW(GBW), .SR(SR), .A0(A0), .BETA(BETA), .OFFSET(OFFSET), .NOISE_RMS(NOISE_RMS),
+    .TAU(TAU), .SR(SR), .A0(A0), .BETA(BETA), .OFFSET(OFFSET), .NOISE_RMS(NOISE_RMS),
     .HIGH_OFFSET(HIGH_OFFSET), .LOW_OFFSET(LOW_OFFSET), .VREF(VREF), .READ_TIME(READ_TIME),
+    .PH2_DELAY(PH2_DELAY), .RELEASE_DELAY(RELEASE_DELAY),
     .TEMPERATURE(TEMPERATURE), .NOISE_ON(NOISE_ON), .SEED(SEED)
   ) dut (.clk(clk), .vin(vin), .stage_codes(stage_codes), .flash_code(flash_code));
 

@@ -14,8 +14,9 @@ module model_stage_tb #(
   real residue, start;
 
   gadres_stage #(
-    .GBW(GBW), .SR(SR), .A0(A0), .BETA(BETA), .OFFSET(OFFSET), .NOISE_RMS(NOISE_RMS),
+    .TAU(TAU), .SR(SR), .A0(A0), .BETA(BETA), .OFFSET(OFFSET), .NOISE_RMS(NOISE_RMS),
     .HIGH_OFFSET(HIGH_OFFSET), .LOW_OFFSET(LOW_OFFSET), .VREF(VREF), .READ_TIME(READ_TIME),
+    .PH2_DELAY(PH2_DELAY), .RELEASE_DELAY(RELEASE_DELAY),
     .TEMPERATURE(TEMPERATURE), .NOISE_ON(NOISE_ON), .SEED(SEED)
   ) dut (.clk(clk), .vin(vin), .held(held), .code(code), .residue(residue), .start(start));
 

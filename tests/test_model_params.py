@@ -24,9 +24,13 @@ def replace(folder, log, old, new):
 
 
 # known answer
-# 80 dB, beta = 50/125, crossover 50 MHz, 0.2 V in the mean of 1 and 1.5 ns
+# 80 dB, beta = 50/125, crossover 50 MHz, 0.2 V in the mean of 1 and 1.5 ns, 10% to 1% of the
+# step in 2 ns times ln 10, PH2 0.4 ns and the reset's release 0.6 ns after P2
 def test_known_answer():
     parameters = extract(KNOWN)
+    assert parameters.tau == pytest.approx(2e-9, rel=1e-5)
+    assert parameters.ph2_delay == pytest.approx(0.4e-9)
+    assert parameters.release_delay == pytest.approx(0.6e-9)
     assert parameters.a0 == pytest.approx(1e4)
     assert parameters.beta == pytest.approx(0.4)
     assert parameters.crossover == pytest.approx(math.pi * 1e8)
@@ -49,11 +53,18 @@ def test_known_figures():
     assert figures["sr_v_us"] == pytest.approx(160)
     assert figures["offset_uv"] == pytest.approx(250)
     assert figures["noise_uvrms"] == pytest.approx(116.619)
+    assert figures["tau_ns"] == pytest.approx(2, rel=1e-5)
+    assert figures["crossover_tau_ns"] == pytest.approx(1e9 / (math.pi * 1e8))
+    assert figures["ph2_delay_ns"] == pytest.approx(0.4)
+    assert figures["release_delay_ns"] == pytest.approx(0.6)
 
 
 def test_verilog_overrides():
     overrides = extract(KNOWN).verilog()
-    assert overrides["GBW"] == pytest.approx(7.853982e8, rel=1e-6)
+    assert "GBW" not in overrides
+    assert overrides["TAU"] == pytest.approx(2e-9, rel=1e-5)
+    assert overrides["PH2_DELAY"] == pytest.approx(0.4e-9)
+    assert overrides["RELEASE_DELAY"] == pytest.approx(0.6e-9)
     assert overrides["BETA"] == pytest.approx(0.4)
     assert overrides["NOISE_RMS"] == pytest.approx(100e-6)
 
@@ -89,6 +100,39 @@ def test_swapped_servo_sign_swaps_offset(logs):
     assert extract(logs).offset == pytest.approx(-2.5e-4)
 
 
+def test_twice_the_step_interval_doubles_tau(logs):
+    replace(logs, "loop", "figure step_1pct_s = 8.60517E-09", "figure step_1pct_s = 1.321034E-08")
+    assert extract(logs).tau == pytest.approx(4e-9, rel=1e-5)
+
+
+def test_step_times_count_from_the_10pct_point(logs):
+    replace(logs, "loop", "figure step_10pct_s = 4E-09", "figure step_10pct_s = 2E-09")
+    replace(logs, "loop", "figure step_1pct_s = 8.60517E-09", "figure step_1pct_s = 6.60517E-09")
+    assert extract(logs).tau == pytest.approx(2e-9, rel=1e-5)
+
+
+def test_swapped_step_times_fail(logs):
+    replace(logs, "loop", "figure step_10pct_s = 4E-09", "figure step_10pct_s = 8.60517E-09")
+    replace(logs, "loop", "figure step_1pct_s = 8.60517E-09", "figure step_1pct_s = 4E-09")
+    with pytest.raises(ParameterError, match="1% before 10%"):
+        extract(logs)
+
+
+def test_release_before_p2_keeps_its_sign(logs):
+    replace(logs, "clock", "figure release_delay_s = 6E-10", "figure release_delay_s = -1.5E-09")
+    parameters = extract(logs)
+    assert parameters.release_delay == pytest.approx(-1.5e-9)
+    assert parameters.ph2_delay == pytest.approx(0.4e-9)
+
+
+def test_swapped_clock_delays_swap(logs):
+    replace(logs, "clock", "figure ph2_delay_s = 4E-10", "figure ph2_delay_s = 6E-10")
+    replace(logs, "clock", "figure release_delay_s = 6E-10", "figure release_delay_s = 4E-10")
+    parameters = extract(logs)
+    assert parameters.ph2_delay == pytest.approx(0.6e-9)
+    assert parameters.release_delay == pytest.approx(0.4e-9)
+
+
 def test_swapped_thresholds_fail(logs):
     replace(logs, "comparator", "figure high_threshold_v = 0.1015", "figure high_threshold_v = -0.1015")
     with pytest.raises(ParameterError, match="high threshold"):
@@ -102,8 +146,9 @@ def test_negative_loop_gain_fails(logs):
 
 
 # missing and garbled input
-def test_missing_log_fails(logs):
-    (logs / "noise.log").unlink()
+@pytest.mark.parametrize("log", ["noise", "clock"])
+def test_missing_log_fails(logs, log):
+    (logs / f"{log}.log").unlink()
     with pytest.raises(ParameterError, match="no log"):
         extract(logs)
 
@@ -125,6 +170,15 @@ GARBLED = {
                        "slew_fall_s must be positive"),
     "simulator error": ("loop", "figure loop_1mhz = 50",
                         "Error: no such vector tmag\nfigure loop_1mhz = 50", "simulation failed"),
+    "failed step": ("loop", "figure step_10pct_s = 4E-09", "figure step_10pct_s = -1",
+                    "step_10pct_s must be positive"),
+    "missing step": ("loop", "figure step_1pct_s = 8.60517E-09\n", "", "no figure step_1pct_s"),
+    "failed clock edge": ("clock", "figure release_delay_s = 6E-10", "figure release_delay_s = 1e9",
+                          "no clock delay"),
+    "ph2 before p2": ("clock", "figure ph2_delay_s = 4E-10", "figure ph2_delay_s = -4E-10",
+                      "ph2_delay_s must be positive"),
+    "garbled delay": ("clock", "figure ph2_delay_s = 4E-10", "figure ph2_delay_s = 0.4n",
+                      "not a number"),
 }
 
 

@@ -3,7 +3,11 @@ gadres model: sub-ADC comparator thresholds
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
+.param fs=20e6
+.param per={1/fs} half={per/2}
+
 .csparam supply={vdd}
+.csparam readv={half + 5n}
 
 * supply and references
 VDD vdd 0 {vdd}
@@ -19,12 +23,12 @@ RINP inp_source vinp 50
 VINN inn_source 0 pulse({vdd/2} {vdd/2} 2n 0.2n 0.2n 1 2)
 RINN inn_source vinn 50
 
-* strobe and clear at 20 MS/s, as the logic makes them
-* STROBE rises and CLEAR falls at 23 ns, where P1E falls. STROBE falls again at 25 ns, where P2
-* rises, so a comparator must decide within that window.
-VSTROBE strobe_source 0 pulse(0 {vdd} 23n 0.2n 0.2n 1.8n 50n)
+* strobe and clear as the logic makes them
+* STROBE rises and CLEAR falls 2 ns before the half period, where P1E falls. STROBE falls again
+* at the half period, where P2 rises, so a comparator must decide within that window.
+VSTROBE strobe_source 0 pulse(0 {vdd} {half-2n} 0.2n 0.2n 1.8n {per})
 RSTROBE strobe_source strobe 50
-VCLEAR clear_source 0 pulse({vdd} 0 23n 0.2n 0.2n 26.8n 50n)
+VCLEAR clear_source 0 pulse({vdd} 0 {half-2n} 0.2n 0.2n {half+1.8n} {per})
 RCLEAR clear_source clear 50
 
 XDUT vinp vinn vrefp vrefn strobe clear dh dhb dl dlb vdd 0 subadc
@@ -42,7 +46,7 @@ let half = $&supply/2
 
 * Binary search of each threshold over the whole input range, +/-0.4 V, to 0.4 mV, so that a
 * comparator far off its nominal still shows where it trips. Each trial is one clock cycle from a
-* fresh operating point, read at 30 ns, 7 ns after the strobe.
+* fresh operating point, read 7 ns after the strobe.
 let found = vector(2)
 let which = 0
 while which < 2
@@ -55,7 +59,7 @@ while which < 2
     let minus = half - trial/2
     alter @vinp[pulse] = [ $&half $&plus 2n 0.2n 0.2n 1 2 ]
     alter @vinn[pulse] = [ $&half $&minus 2n 0.2n 0.2n 1 2 ]
-    tran 0.1n 30n
+    tran 0.1n $&readv
     let last = length(time) - 1
     if which eq 0
       let decided = v(dh)[last]

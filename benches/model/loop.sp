@@ -38,7 +38,7 @@ Velb elb 0 {vdd}
 * stage around the OTA
 Xbias ibias vbp vbn vx vy vbb vcmi vcmref vdd 0 bias
 Xsampler vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
-+ eh ehb ez ezb el elb vdd 0 sampler
++ ph1 ph1b eh ehb ez ezb el elb vdd 0 sampler
 Xota gn gp outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vdd 0 ota_core
 Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
@@ -48,9 +48,10 @@ Vnext vcmi2 0 {vdd/2 - 0.15}
 Xnext outp outn vcmi2 vcm vcm ph2 ph2b ph1 ph1b vdd 0 nextstage
 
 * loop break, double injection of Middlebrook and Tian
-Vdiffp gp topp dc 0 ac 0
+* The voltage sources also carry the closed-loop step: 10 mV differential at 2 ns.
+Vdiffp gp topp dc 0 ac 0 pulse(0 5m 2n 10p 10p 1 2)
 Idiffp 0 gp dc 0 ac 0
-Vdiffn gn topn dc 0 ac 0 180
+Vdiffn gn topn dc 0 ac 0 180 pulse(0 -5m 2n 10p 10p 1 2)
 Idiffn 0 gn dc 0 ac 0 180
 
 * DC paths for floating nodes
@@ -101,5 +102,28 @@ echo "figure loop_1mhz = $&loop_1mhz"
 echo "figure ota_1mhz = $&ota_1mhz"
 echo "figure crossover_hz = $&crossover_hz"
 echo "figure crossover_phase_deg = $&crossover_phase_deg"
+
+* closed-loop step
+* The loop gain rises above its 1/f line towards the crossover, so the settling is slower than the
+* crossover suggests. We time the output error through 10% and 1% of the step, counted from the
+* step, and take the last crossing of each.
+tran 10p 40n 0 50p
+let vout = v(outp) - v(outn)
+let vbefore = 1e9
+let vafter = 1e9
+meas tran vbefore find vout at=1.9n
+meas tran vafter find vout at=39.9n
+let verr = abs(vout - vafter)/abs(vafter - vbefore)
+let step_10pct_s = -1
+let step_1pct_s = -1
+meas tran step_10pct_s when verr=0.1 fall=last
+meas tran step_1pct_s when verr=0.01 fall=last
+let step_10pct_s = step_10pct_s - 2n
+let step_1pct_s = step_1pct_s - 2n
+if abs(vafter - vbefore) > 1
+  let step_10pct_s = -1
+end
+echo "figure step_10pct_s = $&step_10pct_s"
+echo "figure step_1pct_s = $&step_1pct_s"
 .endc
 .end

@@ -3,9 +3,11 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,13 +21,25 @@ from sizing.spice import SpiceError, osdi_lines  # noqa: E402
 
 FULL_SCALE = 0.8
 VREF = 0.4
-BLOCKS = ("ota", "loop", "noise", "comparator")
+BLOCKS = ("ota", "loop", "noise", "comparator", "clock")
 MODEL = [ROOT / "model" / "gadres_stage.sv", ROOT / "model" / "gadres_pipeline.sv"]
 LEVEL_FILE = "model_levels.txt"
 LEVEL_TITLE = "gadres next-stage levels"
 PIPELINE_POINTS = 4096
 PIPELINE_CYCLES = 1031
 PIPELINE_LATENCY = 8
+
+# run settings
+RATE = 20e6
+READ_FRACTION = 0.8
+AMPS_PER_HERTZ = 1e-12
+STANDARD_SETTINGS = ("DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RES",
+                     "CAP", "HBT")
+ROW_SETTINGS = ("FS", "TAMP", "IBIAS")
+
+# deck parameters that each block deck takes from the run's settings
+BLOCK_SETTINGS = {"ota": ("ibias",), "loop": ("ibias",), "noise": ("ibias",), "comparator": ("fs",),
+                  "clock": ("fs",)}
 
 
 class BenchError(Exception):
@@ -62,43 +76,108 @@ def substitute(text, replacements, source):
     return text
 
 
-def bias_current():
-    """The bench current into IBIAS: 20 uA unless a sweep sets SIGNOFF_IBIAS."""
-    text = os.environ.get("SIGNOFF_IBIAS")
+def setting(name, low, high):
+    """A number from the environment, or None where it is not set."""
+    text = os.environ.get(name)
     if text is None:
         return None
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_IBIAS is not a number: {text}") from None
-    if not 0 < value < 1e-3:
-        raise BenchError(f"SIGNOFF_IBIAS out of range: {text}")
+        raise BenchError(f"{name} is not a number: {text}") from None
+    if not low < value < high:
+        raise BenchError(f"{name} out of range: {text}")
     return value
 
 
-def deck_text(source, header, netlist, bias=None):
+def bias_current(rate=None):
+    """The bench current into IBIAS: SIGNOFF_IBIAS where it is set, else 1 uA per MS/s of rate where
+    that is given, else None (the decks' own 20 uA)."""
+    value = setting("SIGNOFF_IBIAS", 0, 1e-3)
+    if value is None and rate is not None:
+        value = rate * AMPS_PER_HERTZ
+    return value
+
+
+@dataclass(frozen=True)
+class Settings:
+    rate: float
+    read_time: float
+    bias: float
+
+    def deck(self):
+        return {"fs": self.rate, "tamp": self.read_time, "ibias": self.bias}
+
+    def figures(self):
+        return {"fs_mhz": self.rate / 1e6, "read_ns": 1e9 * self.read_time,
+                "ibias_ua": 1e6 * self.bias}
+
+
+def settings():
+    """Rate, read time and bench current of this run. A row setting that the bench does not apply
+    fails, so that no row is reported at settings it never ran."""
+    names = sorted(name.removeprefix("SIGNOFF_") for name in os.environ if name.startswith("SIGNOFF_"))
+    unknown = [name for name in names if name not in STANDARD_SETTINGS and name not in ROW_SETTINGS]
+    if unknown:
+        raise BenchError("the model bench does not apply "
+                         + ", ".join(f"SIGNOFF_{name}" for name in unknown))
+
+    rate = setting("SIGNOFF_FS", 1e6, 200e6)
+    if rate is None:
+        rate = RATE
+    half = 0.5 / rate
+    read_time = setting("SIGNOFF_TAMP", 0, half)
+    if read_time is None:
+        read_time = READ_FRACTION * half
+    return Settings(rate=rate, read_time=read_time, bias=bias_current(rate))
+
+
+def declares(text, name):
+    pattern = re.compile(rf"^\.param\b.*\b{name}\s*=", re.IGNORECASE | re.MULTILINE)
+    return pattern.search(text) is not None
+
+
+def override(text, values, source):
+    """The deck with a .param line for each of values just before its .end, where it wins over the
+    deck's own default and the header's. A deck that declares no such parameter fails."""
+    for name in values:
+        if not declares(text, name):
+            raise BenchError(f"{source}: no .param {name} to set")
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{source}: does not end with .end")
+    settings_lines = [f".param {name}={value:.9g}" for name, value in values.items()]
+    return "\n".join(lines[:-1] + settings_lines + lines[-1:]) + "\n"
+
+
+def deck_text(source, header, netlist, bias=None, values=None):
+    """A deck of ours with the run's header and cells, bias into its ibias parameter and every
+    entry of values into the parameter of that name."""
     text = source.read_text()
 
     # The sub-ADC deck draws no bias current, so only decks with an ibias parameter take one.
-    if bias is not None and ".param ibias=" in text:
-        text = substitute(text, [(".param ibias=20u\n", f".param ibias={bias:.6g}\n")], source)
+    values = dict(values or {})
+    if bias is not None and declares(text, "ibias"):
+        values["ibias"] = bias
+    text = override(text, values, source)
     text = substitute(text, [("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist)], source)
     return text.replace("$ROOT", str(ROOT))
 
 
-def block_deck(name, header, netlist, bias=None):
-    return deck_text(ROOT / "benches" / "model" / f"{name}.sp", header, netlist, bias)
+def block_deck(name, header, netlist, bias=None, values=None):
+    return deck_text(ROOT / "benches" / "model" / f"{name}.sp", header, netlist, bias, values)
 
 
-def residue_deck(header, netlist):
-    """benches/residue.sp with our cells and a log of the next stage's held level in each cycle."""
+def residue_deck(header, netlist, values=None):
+    """benches/residue.sp with our cells, the run's settings and a log of the next stage's held
+    level in each cycle."""
     source = ROOT / "benches" / "residue.sp"
-    text = source.read_text()
+    text = override(source.read_text(), values or {}, source)
     return substitute(text, [
         (".include design/gadres.spice\n",
          f".include {header}\n.include {netlist}\n.include {ROOT}/design/gadres.spice\n"),
         (".include benches/nextstage.spice\n", f".include {ROOT}/benches/nextstage.spice\n"),
-        (".save v(xdut.ph1e) v(xdut.strobe)\n", ".save v(xdut.ph1e) v(xdut.strobe) v(levd)\n"),
+        ("\n.control\n", "\n.save v(levd)\n.control\n"),
         ("wrdata residue_wave.txt v(voutp) v(voutn) v(p2)\n", ""),
         ("let k = first\n", f'echo "{LEVEL_TITLE}" > {LEVEL_FILE}\nlet k = first\n'),
         ("  meas tran vrn find v(vrefn) at=$&tread\n",
@@ -169,7 +248,8 @@ def icarus(folder, name, top, parameters, plusargs=()):
         ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, stdout=output,
                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if ran.returncode != 0 or "FATAL" in text or "ERROR" in text:
+    # iverilog only warns about a -P value it cannot take, and then keeps the default
+    if ran.returncode != 0 or "FATAL" in text or "ERROR" in text or "error:" in text:
         raise BenchError(f"vvp {name} failed, see {log}")
     return log
 
@@ -230,10 +310,14 @@ def sndr(outputs, cycles):
     return 10 * math.log10(signal / rest)
 
 
-def block_parameters(folder, header, netlist, bias=None):
-    """Model parameters from the four block simulations, run one after the other in folder."""
+def block_parameters(folder, header, netlist, bias=None, run=None):
+    """Model parameters from the block simulations, run one after the other in folder. With run,
+    each deck takes the settings of the run that it depends on (BLOCK_SETTINGS)."""
     for name in BLOCKS:
-        ngspice(folder, name, block_deck(name, header, netlist, bias))
+        values = {}
+        if run is not None:
+            values = {key: run.deck()[key] for key in BLOCK_SETTINGS[name]}
+        ngspice(folder, name, block_deck(name, header, netlist, bias, values))
     return extract(folder)
 
 
@@ -244,6 +328,17 @@ def prepare(folder):
         "set num_threads=1\nset ng_nomodcheck\n" + "\n".join(osdi_lines()) + "\n")
 
 
+def check_settings(values, run):
+    """The rate and read time that the stage deck wrote against those of the run."""
+    for name, wanted in (("fs", run.rate), ("tamp", run.read_time)):
+        if not math.isclose(values[name], wanted, rel_tol=1e-6):
+            raise BenchError(f"the stage ran at {name} {values[name]:g}, not {wanted:g}")
+
+
+def model_overrides(parameters, run, temperature):
+    return dict(parameters.verilog(), READ_TIME=run.read_time, TEMPERATURE=temperature)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
@@ -251,26 +346,29 @@ def print_figures(figures):
 
 def main():
     folder, header, netlist = environment()
+    run = settings()
     temperature = kelvin()
     prepare(folder)
 
     # whole stage on transistors, beside the block simulations
-    # The stage run takes three times as long as the four blocks together, so it gets a second
+    # The stage run takes longer than the blocks together, so it gets a second
     # process of its own, one thread each.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        stage_run = pool.submit(ngspice, folder, "residue", residue_deck(header, netlist))
-        parameters = block_parameters(folder, header, netlist)
+        stage_run = pool.submit(ngspice, folder, "residue",
+                                residue_deck(header, netlist, run.deck()))
+        parameters = block_parameters(folder, header, netlist, run=run)
         stage_run.result()
 
-    settings, samples = residue.read_samples(folder / residue.SAMPLE_FILE)
+    header_values, samples = residue.read_samples(folder / residue.SAMPLE_FILE)
+    check_settings(header_values, run)
     levels = read_levels(folder / LEVEL_FILE, [sample.cycle for sample in samples])
-    circuit = residue.residue_errors(samples, settings["vdd"])
+    circuit = residue.residue_errors(samples, header_values["vdd"])
 
     # stage model, noise off
     with open(folder / "model_inputs.txt", "w") as inputs:
         for sample, level in zip(samples, levels):
             inputs.write(f"{sample.vin:.9e} {level:.9e}\n")
-    common = dict(parameters.verilog(), READ_TIME=settings["tamp"], TEMPERATURE=temperature)
+    common = model_overrides(parameters, run, temperature)
     stage = dict(common, NOISE_ON=0)
     icarus(folder, "model_stage_tb", "model_stage_tb", stage)
     model = read_model_residues(folder / "model_residues.txt", len(samples))
@@ -297,6 +395,7 @@ def main():
         "sndr_db": sndr(outputs, PIPELINE_CYCLES),
     }
     figures.update(parameters.figures())
+    figures.update(run.figures())
     print_figures(figures)
     return 0
 
