@@ -162,3 +162,150 @@ def test_settings_need_every_value(tmp_path):
     path.write_text("gadres probe\nvdd 1.08 vcm 0.54 fs 2e+07 tamp 2e-08\n")
     with pytest.raises(analyse.ProbeError, match="expected vdd vcm fs tamp ibias"):
         analyse.read_settings(path)
+
+
+# parameters from the header
+def test_header_parameters_go_after_the_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.lib models.lib mos_ss\n.param vdd=1.08\n.param fs=30000000.0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    overrides = bench.parameters(header)
+    assert overrides == [".param vdd=1.08", ".param fs=30000000.0"]
+    text = bench.deck_text(str(header), str(netlist), overrides=overrides)
+    assert text.index(".param fs=30000000.0") > text.index(".param fs=20e6")
+    assert text.rstrip().endswith(".param fs=30000000.0\n.end")
+
+
+# tail fit against the final value
+tail = load("probe_tail", "benches/probe/tail.py")
+
+
+def test_tail_fit_finds_time_constant_and_final_value():
+    t = np.linspace(6, 13.3, 400)
+    for amplitude, final in ((40e-3, -0.3997), (-25e-3, 0.2004)):
+        values = final + amplitude * np.exp(-(t - 6) / 1.87)
+        tau, fitted, fitted_amplitude = tail.tail_fit(t, values, 6, 13.3)
+        assert tau == pytest.approx(1.87, rel=1e-4)
+        assert fitted == pytest.approx(final, abs=1e-7)
+        assert fitted_amplitude == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_tail_fit_ignores_a_static_error_that_the_ideal_fit_counts():
+    t = np.linspace(6, 13.3, 400)
+    ideal = -0.4
+    values = ideal + 0.25e-3 + 40e-3 * np.exp(-(t - 6) / 1.64)
+    assert tail.tail_fit(t, values, 6, 13.3)[0] == pytest.approx(1.64, rel=1e-4)
+    assert analyse.time_constant(t, values - ideal) > 1.7
+
+
+def test_tail_fit_needs_points_and_finite_values():
+    t = np.linspace(0, 10, 50)
+    with pytest.raises(tail.TailError, match="points in the window"):
+        tail.tail_fit(t, np.exp(-t), 9.9, 10)
+    values = np.exp(-t)
+    values[20] = np.nan
+    with pytest.raises(tail.TailError, match="finite"):
+        tail.tail_fit(t, values, 0, 10)
+
+
+def test_tail_fit_refuses_a_rising_signal():
+    t = np.linspace(0, 8, 100)
+    with pytest.raises(tail.TailError):
+        tail.tail_fit(t, np.exp(t / 2), 0, 8)
+
+
+def test_tail_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(analyse.ProbeError, match="no sample file|no settings"):
+        tail.conversion_tail(tmp_path, 9)
+
+
+# static amplify-phase decks
+static = load("probe_static", "benches/probe/static.py")
+
+
+def test_shunts_follow_the_code():
+    plus = static.shunt_pairs(1, 1)
+    minus = static.shunt_pairs(1, -1)
+    assert plus == [("xsampler.bsp", "vrefp"), ("xsampler.bsn", "vrefn")]
+    assert minus == [("xsampler.bsp", "vrefn"), ("xsampler.bsn", "vrefp")]
+    assert static.shunt_pairs(1, 0) == [("xsampler.bsp", "vcm"), ("xsampler.bsn", "vcm")]
+    assert static.shunt_pairs(0, 1) == []
+    assert len(static.shunt_pairs(15, 0)) == 10
+
+
+def test_circuit_sets_the_code_and_the_cells():
+    text = static.circuit("/run/header.spice", "/run/cells.spice", 1, 2)
+    assert "\nVeh eh 0 {1*vdd}\nVehb ehb 0 {0*vdd}\nVez ez 0 {0*vdd}\n" in text
+    assert "\nVel el 0 {0*vdd}\nVelb elb 0 {1*vdd}\n" in text
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
+    assert ".include design/" not in text and ".control" not in text
+    assert "Rshunt0 xsampler.bfp outp 10\nRshunt1 xsampler.bfn outn 10\n" in text
+
+
+def test_circuit_without_a_code_line_fails(tmp_path, monkeypatch):
+    loop = tmp_path / "loop.sp"
+    loop.write_text((ROOT / "benches" / "loop.sp").read_text().replace("Vez ez 0 {vdd}\n", ""))
+    monkeypatch.setattr(static, "LOOP", loop)
+    with pytest.raises(static.model_bench.BenchError, match="Vez"):
+        static.circuit("h", "n", 0, 0)
+
+
+def test_loop_deck_prints_crossings_after_the_header_parameters(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.08\n.param ibias=3e-05\n")
+    text = static.loop_deck(str(header), "cells.spice", -1, 3)
+    assert 'echo "diff_crossover_mhz = $&diff_crossover_mhz"' in text
+    assert "let boost_yn_crossover_mhz = ac10.boost_yn_crossover_hz/1e6" in text
+    assert "* common-mode loop, P1\nalter rshunt0 = 1e12\n" in text
+    assert text.index(".param ibias=3e-05") > text.index(".param ibias=20u")
+    assert text.rstrip().endswith(".param ibias=3e-05\n.end")
+
+
+def test_code_setting_must_be_a_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DAC", "-1.0")
+    assert static.dac_code() == -1
+    for text in ("2", "0.5", "high"):
+        monkeypatch.setenv("SIGNOFF_DAC", text)
+        with pytest.raises(static.model_bench.BenchError, match="SIGNOFF_DAC"):
+            static.dac_code()
+
+
+def test_log_figures_need_each_name_once(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("diff_crossover_hz   =  9.708084e+07\npm_deg = 91.6715\ngm_ms = 2.25\n")
+    assert static.log_figures(log, ("pm_deg", "gm_ms")) == {"pm_deg": 91.6715, "gm_ms": 2.25}
+    with pytest.raises(static.model_bench.BenchError, match="no cm_pm_deg"):
+        static.log_figures(log, ("pm_deg", "cm_pm_deg"))
+    log.write_text("pm_deg = 91.6\npm_deg = 91.7\n")
+    with pytest.raises(static.model_bench.BenchError, match="twice"):
+        static.log_figures(log, ("pm_deg",))
+
+
+# probe experiments
+trial = load("probe_trial", "benches/probe/trial.py")
+
+
+def test_no_experiment_adds_nothing():
+    assert trial.experiment_lines(0, 0, 0) == ""
+
+
+def test_experiment_lines():
+    lines = trial.experiment_lines(9, 0, 1).splitlines()
+    shunts = [line for line in lines if line.startswith("BSHUNT")]
+    assert len(shunts) == 8
+    assert any(line.startswith("BSHUNT8_1 xnext.topn vcmi2 ") for line in shunts)
+    assert not any(line.startswith("BSHUNT2_") for line in shunts)
+    assert lines[-2].startswith("BCMP 0 voutp i = 0.01 * (v(vcmpin) - ")
+    held = trial.experiment_lines(0, 1, 0, cycle=11)
+    assert held.count("BHOLD") == len(trial.HELD)
+    assert "{11*per + half - 3e-9}" in held
+
+
+def test_experiment_settings_must_be_in_range(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SHUNT", "16")
+    with pytest.raises(trial.model_bench.BenchError, match="SIGNOFF_SHUNT"):
+        trial.setting("shunt", 15)
+    monkeypatch.setenv("SIGNOFF_HOLD", "yes")
+    with pytest.raises(trial.model_bench.BenchError, match="SIGNOFF_HOLD"):
+        trial.setting("hold", 1)

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches" / "model"))  # first, so that "run" is t
 
 import analyse  # noqa: E402
 import run as model_bench  # noqa: E402
+import tail  # noqa: E402
 
 DECK = ROOT / "benches" / "probe" / "probe.sp"
 CORE = "ota_core"
@@ -129,7 +130,14 @@ def clamp():
     return int(value)
 
 
-def deck_text(header, netlist, clamp_on=0):
+def parameters(header):
+    """The header's .param lines. The deck includes the header ahead of its own defaults, so
+    these go again at the end, where the later line wins, as signoff does for a plain deck."""
+    return [line.strip() for line in Path(header).read_text().splitlines()
+            if line.strip().lower().startswith(".param ")]
+
+
+def deck_text(header, netlist, clamp_on=0, overrides=()):
     saves, sums = branch_lines(branches(Path(netlist).read_text()))
     replacements = [
         ("$SIGNOFF_HEADER", header),
@@ -139,6 +147,8 @@ def deck_text(header, netlist, clamp_on=0):
     ]
     if clamp_on:
         replacements.append(("\n" + CLAMP, "\n"))
+    if overrides:
+        replacements.append(("\n.end\n", "\n" + "\n".join(overrides) + "\n.end\n"))
     text = model_bench.substitute(DECK.read_text(), replacements, DECK)
     return text.replace("$ROOT", str(ROOT))
 
@@ -146,8 +156,9 @@ def deck_text(header, netlist, clamp_on=0):
 def main():
     folder, header, netlist = model_bench.environment()
     model_bench.prepare(folder)
-    model_bench.ngspice(folder, "probe", deck_text(header, netlist, clamp()))
-    return analyse.main([str(folder)])
+    text = deck_text(header, netlist, clamp(), parameters(header))
+    model_bench.ngspice(folder, "probe", text)
+    return analyse.main([str(folder)]) or tail.main([str(folder)])
 
 
 if __name__ == "__main__":
