@@ -20,13 +20,15 @@ Xtail TAIL VBP VDD VDD sg13_lv_pmos w=345u l=0.5u ng=23
 * tail at gm/ID = 15 and beta = 0.43. The conventional model asks for
 * 164.0 MHz and 343.5 uA. At 30 MS/s (ts = 12.8 ns) the same model asks for
 * 1.5 times that.
-* We run 200 uA a device at 20 uA (gm/ID = 20 at tt) and 300 uA at 30 uA
-* (gm/ID = 16 at ss_hot), where the loop's crossover puts tau near 1.6 ns.
-* L = 0.2 um keeps Cgg near 0.2 pF, inside the 0.35 pF that beta = 0.43
+* We run 200 uA a device at 20 uA and 300 uA at 30 uA. 360 um rather than
+* the 270 um of the first 30 MS/s cut buys gm at the same current, which the
+* settling tail at 30 MS/s and ss_hot needed with IBIAS 10% low (the note on
+* the 30 MS/s tolerance). The extra Cgg costs some beta and about 3 uV of
+* noise at ff_hot. L = 0.2 um keeps Cgg inside the 0.35 pF that beta = 0.43
 * allows for Cin + Cp.
 * INP drains into XN, under OUTN, so OUTP - OUTN = +A·(INP - INN).
-Xinp XN INP TAIL TAIL sg13_lv_pmos w=270u l=0.2u ng=12
-Xinn XP INN TAIL TAIL sg13_lv_pmos w=270u l=0.2u ng=12
+Xinp XN INP TAIL TAIL sg13_lv_pmos w=360u l=0.2u ng=16
+Xinn XP INN TAIL TAIL sg13_lv_pmos w=360u l=0.2u ng=16
 
 * folding sinks
 * half the tail plus a load, L = 1 um, in 3.5 um fingers like the replica in

@@ -47,16 +47,19 @@ XMFNP BFN PH2B OUTN VDD sg13_lv_pmos w=50u l=0.4u ng=10
 
 * sub-DAC, P side: D=+1 VREFP, D=0 VCM, D=-1 VREFN
 * VREFP is passed by PMOS alone and VREFN by NMOS alone, where each has overdrive.
-XMDHP BSP EHB VREFP VDD sg13_lv_pmos w=50u l=0.3u ng=10
-XMDZPN BSP EZ  VCM VSS sg13_lv_nmos w=30u l=0.4u ng=6
-XMDZPP BSP EZB VCM VDD sg13_lv_pmos w=20u l=0.4u ng=4
-XMDLP BSP EL  VREFN VSS sg13_lv_nmos w=10u l=0.3u ng=2
+* About 100 ohm each at ss_hot. A resistance in series with Cs slows the settling tail more than
+* the loop's crossover shows, and at a third of this width it cost 7% of the tail at 30 MS/s and
+* ss_hot (the note on the settling tail at 30 MS/s).
+XMDHP BSP EHB VREFP VDD sg13_lv_pmos w=150u l=0.3u ng=30
+XMDZPN BSP EZ  VCM VSS sg13_lv_nmos w=90u l=0.4u ng=18
+XMDZPP BSP EZB VCM VDD sg13_lv_pmos w=60u l=0.4u ng=12
+XMDLP BSP EL  VREFN VSS sg13_lv_nmos w=30u l=0.3u ng=6
 
 * sub-DAC, N side: D=+1 VREFN, D=0 VCM, D=-1 VREFP
-XMDHN BSN EH  VREFN VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XMDZNN BSN EZ  VCM VSS sg13_lv_nmos w=30u l=0.4u ng=6
-XMDZNP BSN EZB VCM VDD sg13_lv_pmos w=20u l=0.4u ng=4
-XMDLN BSN ELB VREFP VDD sg13_lv_pmos w=50u l=0.3u ng=10
+XMDHN BSN EH  VREFN VSS sg13_lv_nmos w=30u l=0.3u ng=6
+XMDZNN BSN EZ  VCM VSS sg13_lv_nmos w=90u l=0.4u ng=18
+XMDZNP BSN EZB VCM VDD sg13_lv_pmos w=60u l=0.4u ng=12
+XMDLN BSN ELB VREFP VDD sg13_lv_pmos w=150u l=0.3u ng=30
 
 * output reset from P1 until the loop closes
 * In the non-overlap the summing nodes stand up to 160 mV apart and the steered pair drives about

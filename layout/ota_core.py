@@ -10,8 +10,8 @@ import gdstk
 # devices of design/ota_core.spice: kind, w and l (um), ng, drain, gate, source, bulk
 DEVICES = {
     "Xtail": ("pmos", 345, 0.5, 23, "TAIL", "VBP", "VDD", "VDD"),
-    "Xinp": ("pmos", 270, 0.2, 12, "XN", "INP", "TAIL", "TAIL"),
-    "Xinn": ("pmos", 270, 0.2, 12, "XP", "INN", "TAIL", "TAIL"),
+    "Xinp": ("pmos", 360, 0.2, 16, "XN", "INP", "TAIL", "TAIL"),
+    "Xinn": ("pmos", 360, 0.2, 16, "XP", "INN", "TAIL", "TAIL"),
     "Xsinkp": ("nmos", 154, 1, 44, "XP", "VBN", "VSS", "VSS"),
     "Xsinkn": ("nmos", 154, 1, 44, "XN", "VBN", "VSS", "VSS"),
     "Xcmcp": ("nmos", 49, 1, 14, "XP", "CMC", "VSS", "VSS"),
