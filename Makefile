@@ -25,12 +25,12 @@ tables: venv
 	$(PYTHON) -m sizing.tables --out build/tables
 	$(PYTHON) -m sizing.delay_table --out build/tables
 
-# 20 MS/s and 30 MS/s, read at 0.8 of the half period after P2. The loop closes when PH2 does,
-# 0.41 ns after P2 at ss_hot (probe copy of the residue bench, doc/notes/ss-hot-settling.md).
-PH2_DELAY := 0.41e-9 "PH2 after P2 at ss_hot, residue bench (doc/notes/ss-hot-settling.md)"
+# 20 MS/s and 30 MS/s, read at 0.8 of the half period after P2. The loop takes over once the
+# output reset lets go, two gates after PH2 closes Cf.
+LOOP_DELAY := 0.61e-9 "P2 to the output reset's release at ss_hot, clock deck of the model bench"
 size: venv
-	$(PYTHON) -m sizing.sizer --ts 20e-9 --delay $(PH2_DELAY) --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
-	$(PYTHON) -m sizing.sizer --ts 13.33e-9 --delay $(PH2_DELAY) --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
+	$(PYTHON) -m sizing.sizer --ts 20e-9 --delay $(LOOP_DELAY) --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
+	$(PYTHON) -m sizing.sizer --ts 13.33e-9 --delay $(LOOP_DELAY) --error 7.3e-4 --beta 0.43 --cl 2.5e-12 --vswing 0.44 --gm-id 15
 
 sim: layout
 	signoff sim signoff/gadres.toml residue --corner tt --samples 0

@@ -14,12 +14,12 @@ Xtail TAIL VBP VDD VDD sg13_lv_pmos w=345u l=0.5u ng=23
 * input pair
 * The revised settling model of "Design of low-power single-stage operational
 * amplifiers based on an optimized settling model" (Aminzadeh, Lotfi,
-* Mafinezhad, sections 4.1 and 4.3) sets the minimum. The sizer takes
-* ts = 19.5 ns, eps = 7.3e-4 (n = 7.2), beta = 0.43, CL = 2.5 pF a side and a
-* 0.44 V differential step and asks for 145.0 MHz, gm = 2.28 mS and a 304 uA
-* tail at gm/ID = 15 and beta = 0.43. The conventional model asks for
-* 164.0 MHz and 343.5 uA. At 30 MS/s (ts = 12.8 ns) the same model asks for
-* 1.5 times that.
+* Mafinezhad, sections 4.1 and 4.3) sets the minimum. The sizer takes the
+* read at 20 ns less the 0.61 ns before the output reset lets go at ss_hot,
+* eps = 7.3e-4 (n = 7.2), beta = 0.43, CL = 2.5 pF a side and a 0.44 V
+* differential step, and asks for 145.9 MHz, gm = 2.29 mS and a 305.5 uA tail
+* at gm/ID = 15. The conventional model asks for 165.0 MHz and 345.5 uA. At
+* 30 MS/s (read at 13.3 ns) the same model asks for 1.5 times that.
 * We run 200 uA a device at 20 uA and 300 uA at 30 uA. 360 um rather than
 * the 270 um of the first 30 MS/s cut buys gm at the same current, which the
 * settling tail at 30 MS/s and ss_hot needed with IBIAS 10% low (the note on
