@@ -61,7 +61,7 @@ SWEEP_BIAS := 12e-6,14e-6,16e-6,18e-6,20e-6,22e-6,24e-6,26e-6,28e-6,30e-6
 SWEEP_RUN := build/sweep/run
 settling-sweep: layout
 	-signoff sim benches/sweep.toml settling --corner tt,ss_hot --samples 0 --at ibias=$(SWEEP_BIAS) \
-	  -j 2 --out $(SWEEP_RUN)
+	  -j 4 --out $(SWEEP_RUN)
 	$(PYTHON) doc/settling_sweep.py $(SWEEP_RUN) --corners tt,ss_hot --bias $(SWEEP_BIAS) \
 	  --command "make settling-sweep" --state "commit $$(git describe --always --dirty)" \
 	  --out doc/settling-sweep.md --plot doc/img/settling_sweep.png
