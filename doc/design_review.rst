@@ -8,7 +8,11 @@ by reading (R3-1 to R3-12). The landings of the drawn core and of the model, log
 reviewed on a clean clone with CI run once, the residue waveforms read and copies of the residue
 bench run at conditions the benches did not cover (R4-1 to R4-4), and the plan for the rate modes and
 the drawn sampler and sub-ADC by reading and by working cases through the netlists (R4-5 to
-R4-7 here; the findings on the drawn sampler and sub-ADC come with those blocks). Each finding below held for
+R4-7 here; the findings on the drawn sampler and sub-ADC come with those blocks). The landing of the
+rate modes was reviewed on a clean clone with CI run once and the residue waveforms read (R5-1 to
+R5-5), and the plan for the 30 MS/s margin and the drawn blocks by working cases through the decks with
+operating-point runs of the switches (P5-1 to P5-4 here; P5-4's wiring cell and P5-5 come with the
+drawn blocks). Each finding below held for
 the architecture as it was then; the table gives the change that answers it and the bench or test that
 shows it. Findings are listed by their identifiers.
 
@@ -254,3 +258,85 @@ shows it. Findings are listed by their identifiers.
      - CPU time measured side by side, with at most 10% growth for the rate modes, and each cut
        judged at its bench's own resolution (0.002% of full scale, 0.5 mV, 0.2°, 0.5 µV).
      - the CI-time note
+   * - R5-1
+     - The residue at 30 MS/s with IBIAS 27 µA (10% low) at ss_hot read 0.18% against 0.140% at
+       30 µA, where the 20 MS/s mode keeps 0.044% with its current 10% low. The fastest mode had no
+       tolerance for the bench current.
+     - the fastest mode fails in use
+     - The output reset is held until the loop closes, the sub-DAC switches are three times wider
+       and the input pair is drawn at 360 µm, with IBIAS still at 1 µA per MS/s. Eight attempts
+       with their figures are in the note on the 30 MS/s tolerance.
+     - rows ``residue_30msps_bias_low`` (27 µA, ss_hot) and ``residue_30msps_bias_high`` (33 µA,
+       ff_cold)
+   * - R5-2
+     - At 30 µA and ss_hot a −0.4 V residue after +0.4 V started from +0.44 V. The output reset
+       opened with P1 while PH2 had not closed the loop, so the OTA ran its output open loop to the
+       far side of the residue on the 110 mV that the input switches leave on the summing nodes.
+     - about a sixth of the error
+     - The reset is set by P1 and released by P2, two gates after PH2 closes Cf, through an SR latch
+       in the logic. It is sized at about 160 Ω against the steered pair's 200 µA (P5-2). The output
+       where PH2 closes fell from 489 to 38 mV at 27 µA and ss_hot.
+     - figure ``excursion_mv`` of the residue bench; the 30 MS/s rows
+   * - R5-3
+     - From 6 ns on, the settling at 30 µA and ss_hot fell with τ 1.9 to 2.0 ns, against 1.64 ns from
+       the loop's crossover (97.1 MHz, 91.7°). The gap was 3% at 20 µA and nil at tt.
+     - the larger part of the 30 MS/s loss
+     - Probe runs found the cause in the switches of the amplify phase, not in the cascodes' headroom,
+       the boost loops or the CM loop. A switch in series with Cs or with the next stage's capacitors
+       adds lead at the crossover but load in a decaying tail. The sub-DAC switches are three times
+       wider (about 100 Ω at ss_hot). The next stage's switches are the bench's load and stay.
+     - the note on the settling tail at 30 MS/s (probe, trial and static-step benches); the 30 MS/s
+       rows; ``make settling-sweep``
+   * - R5-4
+     - The sweep's measured time started at P2 at the bench and held the PH2 delay and the non-overlap
+       excursion, which neither model carries, so the revised prediction ran from +18.8% (12 µA, tt)
+       to −18.6% (30 µA, ss_hot) of it.
+     - the sizing technique cannot size the stage at its slow corner
+     - The sweep reads the stage's waveform: the time from PH2, τ fitted after 6 ns beside
+       1/(2π·fc), the slew rate, and a prediction from those with the revised model's end of
+       slewing. The sizer takes the stage's fixed delay (0.61 ns to the reset's release at ss_hot)
+       with its source and sizes for the time left.
+     - ``make settling-sweep``, recorded in the settling-sweep report; sizer and sweep tests
+   * - R5-5
+     - ``.ci/run`` stopped at its first pip step with "externally-managed-environment" where python3
+       is the distribution's.
+     - CI fails on a fresh machine
+     - ``make venv`` makes build/venv from python3 and installs requirements.txt into it. The Makefile
+       puts it first on PATH for every recipe, so signoff's post commands and command benches run
+       from it too.
+     - ``.ci/run`` on a clean clone with the distribution's python3 first on PATH
+   * - P5-1
+     - The decks switched the next stage from the raw bench P2, 0.28 to 0.41 ns before PH2 closes.
+       With the reset held, the next stage would drain through the shorted outputs before the loop
+       closed, and a remedy could meet the rows on a bench artifact.
+     - risks rows met on the bench alone
+     - The residue, threshold, sweep and probe decks switch the next stage through
+       ``nextstage_clock``, a copy of the stage's P2 clock path. It closes 38 to 85 ps before PH2
+       (83 ps at ss_hot), since its load is half of ours. Judged before any design change: 0.140% and 0.179%
+       at 30 and 27 µA before, 0.141% and 0.179% after.
+     - figure ``nextstage_lag_ps`` of the residue bench; the note on the 30 MS/s tolerance
+   * - P5-2
+     - Holding the reset until PH2 leaves about 0.16 V on the outputs, because the steered pair
+       drives about 200 µA a side through the reset's 780 Ω at ss_hot.
+     - the plan overstated a remedy
+     - The reset is about 160 Ω (50 µm NMOS, 100 µm PMOS at L = 0.4 µm). The outputs stand 27 to
+       41 mV apart where PH2 closes at 27 to 33 µA (38 mV at 27 µA, ss_hot), and the added
+       junctions are in every stage run.
+     - figure ``excursion_mv`` of the residue bench at the 30 MS/s tolerance corners
+   * - P5-3
+     - No constant delay brings the crossover-based predictions within ±10% at both ends of either
+       corner, because the small-signal τ differs from 1/(β·GBW) with a sign that changes with the
+       corner.
+     - an aim that delays alone cannot meet
+     - The prediction from the stage's own SR and τ is the one aimed at ±10%. The crossover-based
+       columns stay, with their error split into its causes.
+     - ``make settling-sweep``; a test of the generator on synthetic waveforms
+   * - P5-4
+     - The model bench ran its decks at 20 MS/s and 20 µA whatever a row set, so a 30 MS/s model row
+       would be judged at 20 MS/s. (The wiring estimates between blocks come with the drawn sampler.)
+     - a row judged at the wrong rate
+     - The model bench applies the row's fs, tamp and ibias to every deck that depends on them, with
+       IBIAS at 1 µA per MS/s unless set, checks that the stage deck ran at them, and fails on any
+       setting it does not apply.
+     - rows ``model_agreement_ss_hot`` and ``model_agreement_ss_hot_30msps``; tests of the model
+       bench's settings

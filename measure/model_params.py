@@ -79,7 +79,7 @@ class ModelParameters:
     def verilog(self):
         """Parameter overrides of the stage model, as iverilog -P values."""
         return {
-            "TAU": self.tau,
+            "GBW": self.settling_gbw(),
             "SR": self.slew_rate,
             "A0": self.a0,
             "BETA": self.beta,
@@ -91,6 +91,10 @@ class ModelParameters:
             "RELEASE_DELAY": self.release_delay,
         }
 
+    def settling_gbw(self):
+        """GBW that gives the closed-loop step's time constant, 1/(beta tau)."""
+        return 1 / (self.beta * self.tau)
+
     def figures(self):
         return {
             "a0_db": 20 * math.log10(self.a0),
@@ -100,6 +104,7 @@ class ModelParameters:
             "crossover_mhz": self.crossover / (2 * math.pi * 1e6),
             "phase_margin_deg": self.phase_margin,
             "tau_ns": 1e9 * self.tau,
+            "settling_gbw_mrad_s": self.settling_gbw() / 1e6,
             "crossover_tau_ns": 1e9 / self.crossover,
             "sr_v_us": self.slew_rate / 1e6,
             "offset_uv": 1e6 * self.offset,

@@ -27,7 +27,7 @@ module gadres_pipeline #(
   // The next stage's capacitors arrive holding its own last residue, which is what our
   // output meets when P2 closes.
   gadres_stage #(
-    .TAU(TAU), .SR(SR), .A0(A0), .BETA(BETA), .OFFSET(OFFSET), .NOISE_RMS(NOISE_RMS),
+    .GBW(GBW), .SR(SR), .A0(A0), .BETA(BETA), .OFFSET(OFFSET), .NOISE_RMS(NOISE_RMS),
     .HIGH_OFFSET(HIGH_OFFSET), .LOW_OFFSET(LOW_OFFSET), .VREF(VREF), .READ_TIME(READ_TIME),
     .PH2_DELAY(PH2_DELAY), .RELEASE_DELAY(RELEASE_DELAY),
     .CS(CS), .CF(CF), .C_NEXT(C_NEXT), .C_OUT(C_OUT), .TEMPERATURE(TEMPERATURE),

@@ -5,8 +5,8 @@
 // the comparators pick D and the output is worked out at READ_TIME into the amplify phase.
 // The loop takes over once PH2 has closed Cf and the output reset has let go, from zero if the
 // reset held the outputs until then and otherwise from the charge shared between Cf, the
-// parasitics and the next stage's capacitors. It slews at SR and then settles with the loop's
-// time constant TAU towards the finite-gain value.
+// parasitics and the next stage's capacitors. It slews at SR and then settles with
+// TAU = 1/(BETA*GBW) towards the finite-gain value.
 module gadres_stage #(
 `include "stage_parameters.svh"
   parameter real CS = 1e-12,
@@ -27,6 +27,7 @@ module gadres_stage #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real C_SUM = CF / BETA - CS - CF;
   localparam real LOOP_GAIN = A0 * BETA;
+  localparam real TAU = 1.0 / (BETA * GBW);
 
   // the output reset lets go after PH2 closes, so the outputs stay shorted until then
   localparam int RESET_HELD = RELEASE_DELAY > PH2_DELAY;

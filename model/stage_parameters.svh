@@ -1,5 +1,5 @@
 // Parameters of the stage model, taken from the block simulations
-  parameter real TAU = 2.0e-9,            // s, closed-loop settling time constant
+  parameter real GBW = 1.25e9,            // rad/s, from the loop's closed-loop step, tau = 1/(BETA*GBW)
   parameter real SR = 2.6e8,              // V/s, differential output
   parameter real A0 = 14800.0,
   parameter real BETA = 0.43,

@@ -177,7 +177,7 @@ def test_stage_at_another_rate_fails(environment):
 
 
 # the stage model's settling, through Icarus
-SETTLED = dict(TAU=2e-9, SR=1e12, A0=1e9, BETA=0.4, OFFSET=0.0, NOISE_RMS=0.0, HIGH_OFFSET=0.0,
+SETTLED = dict(GBW=1 / (0.4 * 2e-9), SR=1e12, A0=1e9, BETA=0.4, OFFSET=0.0, NOISE_RMS=0.0, HIGH_OFFSET=0.0,
                LOW_OFFSET=0.0, READ_TIME=13.3e-9, PH2_DELAY=0.4e-9, RELEASE_DELAY=0.6e-9,
                TEMPERATURE=300.0, NOISE_ON=0)
 

@@ -61,8 +61,8 @@ def test_known_figures():
 
 def test_verilog_overrides():
     overrides = extract(KNOWN).verilog()
-    assert "GBW" not in overrides
-    assert overrides["TAU"] == pytest.approx(2e-9, rel=1e-5)
+    assert "TAU" not in overrides
+    assert overrides["GBW"] == pytest.approx(1 / (0.4 * 2e-9), rel=1e-5)
     assert overrides["PH2_DELAY"] == pytest.approx(0.4e-9)
     assert overrides["RELEASE_DELAY"] == pytest.approx(0.6e-9)
     assert overrides["BETA"] == pytest.approx(0.4)

@@ -153,17 +153,21 @@ def deck_text(header, netlist, clamp_on=0, overrides=()):
     return text.replace("$ROOT", str(ROOT))
 
 
-def main():
+def run(text_of):
+    """Runs the deck that text_of(header, netlist) gives in the run folder and analyses it."""
     folder, header, netlist = model_bench.environment()
     model_bench.prepare(folder)
-    text = deck_text(header, netlist, clamp(), parameters(header))
-    model_bench.ngspice(folder, "probe", text)
+    model_bench.ngspice(folder, "probe", text_of(header, netlist))
     return analyse.main([str(folder)]) or tail.main([str(folder)])
 
 
-if __name__ == "__main__":
+def exit_with(text_of):
     try:
-        sys.exit(main())
+        sys.exit(run(text_of))
     except (model_bench.BenchError, analyse.ProbeError, OSError) as error:
         print(f"probe: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    exit_with(lambda header, netlist: deck_text(header, netlist, clamp(), parameters(header)))

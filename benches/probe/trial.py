@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "probe"))
 
 import analyse  # noqa: E402
-import tail  # noqa: E402
 import importlib.util  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("probe_bench", ROOT / "benches" / "probe" / "run.py")
@@ -89,18 +88,6 @@ def deck_text(header, netlist, mask, hold, cmideal):
     return model_bench.substitute(text, [("\n.control\n", "\n" + lines + "\n.control\n")], probe.DECK)
 
 
-def main():
-    folder, header, netlist = model_bench.environment()
-    model_bench.prepare(folder)
-    text = deck_text(header, netlist, setting("shunt", 15), setting("hold", 1), setting("cmideal", 1))
-    model_bench.ngspice(folder, "probe", text)
-    status = analyse.main([str(folder)])
-    return status or tail.main([str(folder)])
-
-
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (model_bench.BenchError, analyse.ProbeError, OSError) as error:
-        print(f"probe: {error}", file=sys.stderr)
-        sys.exit(1)
+    probe.exit_with(lambda header, netlist: deck_text(
+        header, netlist, setting("shunt", 15), setting("hold", 1), setting("cmideal", 1)))

@@ -16,16 +16,18 @@ counts the read time from the later of the two:
 
     t = READ_TIME − max(PH2_DELAY, RELEASE_DELAY)
 
-τ is the loop's own closed-loop time constant, measured with a small step in the loop deck. For a
-one-pole loop it would be 1/(β·GBW), but ours settles up to 18% slower than its crossover suggests (see
-below). At 30 MS/s and ss_hot the model with 1/(β·GBW) reads 0.075% of full scale off the
-transistors, and 0.020% with the measured τ.
+τ = 1/(β·GBW), where GBW is the bandwidth that gives the loop's own closed-loop time constant,
+measured with a small step in the loop deck. The crossover alone would give ωc/β, but the switches in
+series with Cs and the next stage's capacitors add lead at the crossover and load in the tail (the
+note on the settling tail at 30 MS/s), so the stage settles up to 18% slower than its crossover
+suggests (see below). At 30 MS/s and ss_hot the model with GBW = ωc/β reads 0.075% of full scale off
+the transistors, and 0.020% with GBW from the step.
 
 ## Parameters
 
 | parameter | meaning | tt value, 20 µA |
 |---|---|---|
-| TAU | closed-loop settling time constant of the amplify phase, s | 1.87e-9 |
+| GBW | 1/(β·τ) with τ the closed-loop step's time constant in the amplify phase, rad/s | 1.33e9 (τ 1.87 ns) |
 | SR | slew rate of the differential output, V/s | 1.42e8 |
 | A0 | DC gain | 18000 (85.1 dB) |
 | BETA | feedback factor Cf/(Cs + Cf + Cin + Cp) | 0.403 |
@@ -99,7 +101,7 @@ ngspice error line, and a failed measure (left at −1, or 1e9 for a delay, by t
 | deck | set-up taken from | figures | parameters |
 |---|---|---|---|
 | benches/model/ota.sp | the OTA AC bench | servo input at `.op`, gain at 1 Hz, slew times | OFFSET, A0, SR |
-| benches/model/loop.sp | the loop bench | loop gain T and OTA gain A at 1 MHz, crossover, step times | BETA, GBW, TAU |
+| benches/model/loop.sp | the loop bench | loop gain T and OTA gain A at 1 MHz, crossover, step times | BETA, GBW |
 | benches/model/noise.sp | the noise bench | amplify, sampled and total input noise | NOISE_RMS |
 | benches/model/comparator.sp | the comparator bench | both thresholds of the sub-ADC alone | HIGH_OFFSET, LOW_OFFSET |
 | benches/model/clock.sp | the residue bench's clocks | P2 to PH2 rising, P2 to RESET falling | PH2_DELAY, RELEASE_DELAY |
@@ -109,9 +111,10 @@ between −0.4 V and +0.4 V. The pair is fully steered, and we time the output d
 to +0.1 V in both directions and take the mean.
 
 β is the loop gain over the OTA gain, both read at 1 MHz in the Middlebrook run, and the crossover is
-β·GBW, so GBW = ωc/β. T0 = A0·β then follows. The loop deck's voltage injection sources also carry a
+β times the crossover's GBW, ωc/β, which the bench prints as gbw_mrad_s. T0 = A0·β then follows. The loop deck's voltage injection sources also carry a
 10 mV differential step at 2 ns, and the deck times the output error through 10% and 1% of the step
-(the last crossing of each). τ is the time between the two over ln 10.
+(the last crossing of each). τ is the time between the two over ln 10, and the model's GBW is
+1/(β·τ), printed as settling_gbw_mrad_s.
 
 The clock deck drives the logic with the residue bench's clock sources (50 Ω, 0.2 ns edges) at the
 run's rate, with the sampler and the CMFB as the load of its drivers and every analog node on a source.
