@@ -59,11 +59,13 @@ crossings: layout
 # settling time against the bias current, on transistors, outside CI (doc/settling-sweep.md)
 SWEEP_BIAS := 12e-6,14e-6,16e-6,18e-6,20e-6,22e-6,24e-6,26e-6,28e-6,30e-6
 SWEEP_RUN := build/sweep/run
+# the tree as the sweep starts, since the run takes a while
+SWEEP_STATE := commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 settling-sweep: layout
 	-signoff sim benches/sweep.toml settling --corner tt,ss_hot --samples 0 --at ibias=$(SWEEP_BIAS) \
 	  -j 4 --out $(SWEEP_RUN)
 	$(PYTHON) doc/settling_sweep.py $(SWEEP_RUN) --corners tt,ss_hot --bias $(SWEEP_BIAS) \
-	  --command "make settling-sweep" --state "commit $$(git describe --always --dirty)" \
+	  --command "make settling-sweep" --state "$(SWEEP_STATE)" \
 	  --out doc/settling-sweep.md --plot doc/img/settling_sweep.png
 
 pytest: venv

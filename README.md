@@ -10,8 +10,9 @@ The OTA is a PMOS-input folded cascode with both cascodes gain-boosted, a switch
 a cascode bias generator mirrored from a bench current of 1 µA per MS/s (20 µA at 20 MS/s). Its input pair is sized with the revised
 settling model of Aminzadeh, Lotfi and Mafinezhad ("Design of low-power single-stage operational
 amplifiers based on an optimized settling model", Section 4.1), which ends slewing where the
-small-signal slope equals the slew rate. For the first cut that asks for a 304 µA tail where the
-conventional model asks for 344 µA (`make size`).
+small-signal slope equals the slew rate. At 20 MS/s, with the 0.61 ns that the stage takes before
+its loop takes over, that asks for a 305.5 µA tail where the conventional model asks for 345.5 µA
+(`make size`).
 
 ```
           VREFP VCM VREFN                               IBIAS
@@ -66,6 +67,7 @@ reason.
 
 | command | what it does |
 |---|---|
+| `make venv` | the Python packages of requirements.txt in a virtual environment, build/venv, which every other target puts first on PATH |
 | `make sim` | the residue bench at tt, printing the residue table (the main figure) |
 | `make test` | builds the tables and the layout, prints the sizer report, measures the layout rules, runs pytest and `signoff run` on each configuration in signoff/ (the test command, which CI runs) |
 | `make tables` | gm/ID tables of sg13_lv devices at the five corners and the comparator delay table, into build/tables |
@@ -76,12 +78,16 @@ reason.
 | `make layout-png` | the layout picture of the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make settling-sweep` | settling time on transistors against the revised and conventional predictions over IBIAS from 12 to 30 µA at tt and ss_hot, outside CI, into doc/settling-sweep.md |
-| `signoff sim benches/probe.toml probe --corner ss_hot --samples 0` | the probe bench of the first nanoseconds of P2 (doc/notes/ss-hot-settling.md), outside CI |
+| `signoff sim benches/probe.toml probe --corner ss_hot --samples 0` | the probe bench of the first nanoseconds of P2 (doc/notes/ss-hot-settling.md), outside CI; add `--at fs=30e6 --at tamp=13.3e-9 --at ibias=30e-6` for 30 MS/s |
+| `signoff sim benches/probe.toml probe_trial static_loop static_step --corner ss_hot --samples 0` | the trials of the settling tail (doc/notes/settling-tail-30msps.md), outside CI |
 | `python3 doc/cpu_by_bench.py -- signoff run signoff/gadres.toml` | CPU seconds of a run by bench (doc/notes/ci-time.md) |
 
 The project needs `signoff`, the sign-off command installed on the design machine, ngspice with
 the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts
-under `FLOW_HOME` (default /opt/orfs/flow). Python packages are in requirements.txt. Only a last line of
+under `FLOW_HOME` (default /opt/orfs/flow). Python packages are in requirements.txt, and `make venv`
+installs them into build/venv, since the distribution's python3 refuses a pip install outside a
+virtual environment. To run a command of the table outside make, put build/venv/bin first on PATH.
+Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending
 list, signoff/pending, which CI prints.
 
