@@ -157,7 +157,7 @@ def time_left(ts, delays):
             raise SettlingError(f"delay is not a number: {value!r}") from None
         if not math.isfinite(value) or value < 0:
             raise SettlingError(f"delay must be zero or positive, got {value!r}")
-        if not str(source or "").strip():
+        if not str(source or "").strip() or str(source).startswith("--"):
             raise SettlingError(f"delay {value:g} s has no source")
         total += value
     if total >= ts:

@@ -242,6 +242,7 @@ def test_delay_as_long_as_the_settling_time_fails(delays):
     ("late", "PH2", "not a number"),
     (0.41e-9, " ", "no source"),
     (0.41e-9, None, "no source"),
+    (0.41e-9, "--gm-id", "no source"),
 ])
 def test_bad_delay_fails(delay, source, message):
     with pytest.raises(settling.SettlingError, match=message):

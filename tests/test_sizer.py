@@ -157,7 +157,7 @@ def test_missing_delay_exits_non_zero(first_cut, capsys):
 
 def test_delay_without_its_source_exits_non_zero(first_cut, capsys):
     index = first_cut.index("--delay")
-    arguments = first_cut[:index] + ["--delay", "0.41e-9"] + first_cut[index + 3:]
+    arguments = first_cut[:index] + first_cut[index + 3:] + ["--delay", "0.41e-9"]
     with pytest.raises(SystemExit) as stop:
         sizer.main(arguments)
     assert stop.value.code != 0
