@@ -34,7 +34,10 @@ from the buffered PH1E, so their kickback is never sampled, and they evaluate on
 about 2 ns, because each evaluation takes charge from the reference taps. Their SR latches hold the
 decision through P2. In P2 the sub-DAC
 switch of each Cs closes only once this cycle's decision is latched, Cf closes around the OTA and the
-next stage samples the output.
+next stage samples the output. The output reset is set by P1 and released by P2, two gates after PH2
+closes Cf, so the outputs stay shorted through the non-overlap. Without it the OTA would run its
+output open loop, on the charge that the input switches leave on the summing nodes, to the far side
+of the coming residue.
 
 | clock | at 20 MS/s | in general |
 |---|---|---|

@@ -56,8 +56,9 @@ needed about 2 ns of slewing. The third raised the tail by a quarter and widened
 its gm/ID, which added 0.1 mW at 20 MS/s (1.34 mW against the 1.5 mW limit) and brought ss_hot to
 0.079%. The wide fingers that later cut the CI cost gave back most of that margin at ss_hot
 (0.140%). The tail and loads run about 3% less current with the wider fingers, and the layout's
-wiring changed with them; we did not separate the two. The row is still met at every corner, with 7% to spare at
-ss_hot. The final figures are in the datasheet.
+wiring changed with them; we did not separate the two. The row was still met at every corner, with 7% to spare at
+ss_hot. The 30 MS/s mode has since been given the tolerance of the 20 MS/s mode (the note on the
+30 MS/s tolerance), and the final figures are in the datasheet.
 
 ## Failures met
 

@@ -128,8 +128,10 @@ have fed IBIAS from VDD since.
 
 Against the crossover at the stage's own current, τ = 1/(2π·fc) is 2.13 ns at tt and 2.53 ns at
 ss_hot. The transient falls with 1.97 ns at tt, 7% faster, and with 2.76 ns at ss_hot, 9% slower.
-We have not isolated that difference; it is in the small signal, since cycle 19 (zero input, 60 mV
-at 1 ns) shows the same 2.77 ns.
+We have not isolated that difference here; it is in the small signal, since cycle 19 (zero input, 60 mV
+at 1 ns) shows the same 2.77 ns. Later probe runs at 30 µA found the cause there in the switches in
+series with Cs and the next stage's capacitors (the note on the settling tail at 30 MS/s); the runs of
+this note were not repeated.
 
 ## Conclusion
 
