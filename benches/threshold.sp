@@ -80,9 +80,11 @@ let read_time = (warm - 1)*period + 28n
 let misses = 0
 
 * reltol 1e-3 halves the run time and moved neither threshold at tt
+* The first step is 20 ps. With 100 ps the first time point failed to converge at ff_cold and in
+* two of the 30 mismatch samples (timestep too small at 1 ps), though nothing switches there yet.
 option reltol=1e-3
 stop when time > $&read_time
-tran 0.1n $&tstop 0 1n
+tran 0.02n $&tstop 0 1n
 
 while trial <= cycles
   let last = length(time) - 1
