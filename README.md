@@ -28,24 +28,25 @@ P1 P1E P2 -------------------------------------------> logic
 
 ## Results
 
-Figures from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of commit a4234f1, which ended
+Figures from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of commit 018c9ec, which ended
 SIGNOFF PASS. Every stage row is judged with the drawn OTA core's capacitance extraction inside the
 stage and the other blocks on their schematics. The datasheet has every row, its worst corner and
 its source.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0036% | 0.032% (ss_hot) | transistors |
-| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.034% | tt only | transistors |
-| residue error at 30 MS/s and 30 µA (stretch) | ≤ 0.15% of FS | 0.015%, met | 0.140% (ss_hot), met | transistors |
-| residue error at 10 MS/s and 10 µA | ≤ 0.15% of FS | 0.0076% | 0.0076% (tt) | transistors |
-| open-loop DC gain | ≥ 66 dB | 85.1 dB | 79.7 dB (ss_hot) | transistors |
-| phase margin, amplify-phase loop | ≥ 60° | 87.6° | 85.8° (ff_cold) | transistors |
-| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise | ≤ 150 µV rms | 136.7 µV | 143.4 µV (ff_cold) | transistors |
-| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −16.6 to +19.7 mV | tt only | schematic |
-| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | −20.6 to +19.4 mV | tt only | transistors |
-| power at 10, 20 and 30 MS/s | ≤ 0.75, 1.5 and 2.25 mW | 0.67, 1.29 and 1.91 mW | tt only | transistors |
-| model against transistors, 20 ns into P2 | ≤ 0.05% of FS | 0.012% | tt only | model |
+| residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0035% | 0.020% (ss_hot) | transistors |
+| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.044% | tt only | transistors |
+| residue error at 30 MS/s and 30 µA (stretch) | ≤ 0.15% of FS | 0.0099%, met | 0.074% (ss_hot), met | transistors |
+| the same with IBIAS at 27 µA (ss_hot) and 33 µA (ff_cold) | ≤ 0.15% of FS | | 0.085% (ss_hot) | transistors |
+| residue error at 10 MS/s and 10 µA | ≤ 0.15% of FS | 0.0066% | 0.008% (ff_hot) | transistors |
+| open-loop DC gain | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | transistors |
+| phase margin, amplify-phase loop | ≥ 60° | 85.3° | 84.1° (ff_cold) | transistors |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise | ≤ 150 µV rms | 135.9 µV | 144.7 µV (ff_cold) | transistors |
+| comparator thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −18.4 to +19.7 mV | tt only | schematic |
+| comparator thresholds inside the stage, mean ± 3σ of 30 runs | ±50 mV | −19.7 to +17.5 mV | tt only | transistors |
+| power at 10, 20 and 30 MS/s | ≤ 0.75, 1.5 and 2.25 mW | 0.69, 1.34 and 1.98 mW | tt only | transistors |
+| model against transistors, 0.8 of the half period into P2 | ≤ 0.05% of FS | 0.011% | 0.015% (ss_hot, 30 MS/s) | model |
 | correction logic around the model, failed checks and unknown outputs after reset | 0 | 0 and 0 | no corner | RTL |
 | setup and hold slack of the routed logic, slow and fast, 5% derate | ≥ 0 ns | | 37.2 ns, 0.0559 ns | routed layout |
 | routing violations and LVS mismatches of the logic | 0 | | 0 and 0 | routed layout |

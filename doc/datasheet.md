@@ -59,32 +59,37 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0036% | 0.032% (ss_hot) | extracted core, rest schematic |
-| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.034% | tt only | extracted core, rest schematic |
-| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.015%, met | 0.140% (ss_hot), met at every corner | extracted core, rest schematic |
-| residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | 0.0076% | 0.0076% (tt) | extracted core, rest schematic |
-| residue error with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.044% (ss_hot), 0.01% (ff_cold) | extracted core, rest schematic |
-| open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | 85.1 dB | 79.7 dB (ss_hot) | extracted core, rest schematic |
-| open-loop DC gain at VCM ± 0.2 V, 20 µA | budget 66 dB | 84.0 dB | 76.4 dB (ss_hot) | extracted core, rest schematic |
-| the same at 30 µA (ss_cold, ss_hot) and at 10 µA (ss_cold) (swing_gain_30ua, swing_gain_10ua, own rows) | ≥ 66 dB | | 71.2 dB (ss_hot) at 30 µA, 85.8 dB at 10 µA | extracted core, rest schematic |
-| phase margin, amplify-phase loop (phase_margin) | ≥ 60° | 87.6° | 85.8° (ff_cold) | extracted core, rest schematic |
-| phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | 80.1° | 78.9° (ff_cold) | extracted core, rest schematic |
-| phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | 77.6° | 73.7° (ff_cold) | extracted core, rest schematic |
-| the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | 85.7°, 78.1°, 68.9° (ff_cold) | extracted core, rest schematic |
-| the three margins at 30 µA and ff_cold (own rows) | ≥ 60° | | 86.3°, 78.4°, 72.5° | extracted core, rest schematic |
-| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | 136.7 µV | 143.4 µV (ff_cold) | extracted core, rest schematic |
+| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0035% | 0.020% (ss_hot) | extracted core, rest schematic |
+| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.044% | tt only | extracted core, rest schematic |
+| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.0099%, met | 0.074% (ss_hot), met at every corner | extracted core, rest schematic |
+| the same with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_30msps_bias_low, residue_30msps_bias_high, own rows) | ≤ 0.15% of FS | | 0.085% (27 µA, ss_hot), 0.0059% (33 µA, ff_cold) | extracted core, rest schematic |
+| residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | 0.0066% | 0.008% (ff_hot) | extracted core, rest schematic |
+| residue error at 20 MS/s with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.023% (18 µA, ss_hot), 0.0094% (22 µA, ff_cold) | extracted core, rest schematic |
+| open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | extracted core, rest schematic |
+| open-loop DC gain at VCM ± 0.2 V, 20 µA | budget 66 dB | 84.6 dB | 77.0 dB (ss_hot) | extracted core, rest schematic |
+| the same at 30 µA (ss_cold, ss_hot) and at 10 µA (ss_cold) (swing_gain_30ua, swing_gain_10ua, own rows) | ≥ 66 dB | | 71.8 dB (ss_hot) at 30 µA, 86.3 dB at 10 µA | extracted core, rest schematic |
+| phase margin, amplify-phase loop (phase_margin) | ≥ 60° | 85.3° | 84.1° (ff_cold) | extracted core, rest schematic |
+| phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | 81.1° | 80.0° (ss_cold) | extracted core, rest schematic |
+| phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | 76.9° | 73.1° (ff_cold) | extracted core, rest schematic |
+| the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | 83.9°, 80.4°, 68.5° (ff_cold) | extracted core, rest schematic |
+| the three margins at 30 µA and ff_cold (own rows) | ≥ 60° | | 84.2°, 80.7°, 71.7° | extracted core, rest schematic |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | 135.9 µV | 144.7 µV (ff_cold, ff_hot) | extracted core, rest schematic |
 | +Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_high) | ±50 mV | −18.4 to +19.7 mV | tt only | schematic |
 | −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | −16.6 to +16.5 mV | tt only | schematic |
-| both threshold errors inside the stage (own rows) | ±50 mV | ±0.6 mV | ±2.1 mV (ff_cold) | extracted core, rest schematic |
-| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −15.7 to +19.4 mV, −20.6 to +18.6 mV | tt only | extracted core, rest schematic |
-| power at 20 MS/s (power) | ≤ 1.5 mW | 1.29 mW | tt only | extracted core, rest schematic |
-| power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.67 and 1.91 mW | tt only | extracted core, rest schematic |
-| tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.839 ns | 1.18 ns (ss_hot) | schematic |
-| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 107 ps | 66 ps (ff_cold) | extracted core, rest schematic |
+| both threshold errors of the sub-ADC alone at each corner (subadc_threshold_high, subadc_threshold_low, own rows) | ±50 mV | −0.2 mV, +0.2 mV | −4.1 mV, +4.1 mV (ss_cold) | schematic |
+| both threshold errors inside the stage (own rows) | ±50 mV | ±0.6 mV | ±1.8 mV (ss_cold, ff_cold) | extracted core, rest schematic |
+| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −19.7 to +17.5 mV, −16.0 to +14.5 mV | tt only | extracted core, rest schematic |
+| power at 20 MS/s (power) | ≤ 1.5 mW | 1.34 mW | tt only | extracted core, rest schematic |
+| power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.69 and 1.98 mW | tt only | extracted core, rest schematic |
+| tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.852 ns | 1.20 ns (ss_hot) | schematic |
+| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 105 ps | 67 ps (ff_cold) | extracted core, rest schematic |
+| output where PH2 closes the loop, 20 MS/s | | 27 mV | 35 mV (ss_cold) | extracted core, rest schematic |
+| the next stage's switches closing against PH2, 20 MS/s | | −56 ps | −85 ps (ss_cold) | extracted core, rest schematic |
 | reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | extracted core, rest schematic |
-| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.012% | tt only | model, against extracted core and schematics |
-| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | 0.0088% | tt only | model |
-| slew rate of the OTA in its load from the model bench's block run (model_slew_rate, own row) | ≥ 122 V/µs | 142 V/µs | tt only | extracted core, rest schematic |
+| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.011% | tt only | model, against extracted core and schematics |
+| the same at ss_hot, at 20 MS/s and at 30 MS/s with 30 µA, read 13.3 ns into P2 (model_agreement_ss_hot, model_agreement_ss_hot_30msps, own rows) | ≤ 0.05% of FS | | 0.0083% and 0.015% | model, against extracted core and schematics |
+| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | 0.0075% | tt only | model |
+| slew rate of the OTA in its load from the model bench's block run (model_slew_rate, own row) | ≥ 122.2 V/µs | 143 V/µs | tt only | extracted core, rest schematic |
 | correction logic around the pipeline model, failed checks (logic_bench) | 0 | 0 | no corner | RTL in Icarus |
 | outputs unknown after reset (logic_reset) | 0 | 0 | no corner | RTL in Icarus |
 | setup slack of the routed logic, slow and fast, 5% derate (logic_setup_slack) | ≥ 0 ns | | 37.2 ns (slow) | routed layout, stock OpenROAD flow |
@@ -94,8 +99,11 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 | 10-bit pipeline SNDR, this stage's model first, ideal back end (pipeline_sndr, stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
 
 Every figure in the table comes from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of
-commit a4234f1 (SIGNOFF PASS). The gain at VCM ± 0.2 V at 20 µA and the reference drop are figures that the
-ota_ac and residue benches print beside their rows, taken from the logs of the same run. The flow's
+commit 018c9ec (CI=true, an empty HOME and the distribution's python3 first on PATH; SIGNOFF PASS). The
+gain at VCM ± 0.2 V at 20 µA, the output where PH2 closes (`excursion_mv`), the next stage's lag
+(`nextstage_lag_ps`) and the reference drop are figures that the ota_ac and residue benches print
+beside their rows, taken from the logs of the same run. The next stage's switches are driven by a
+copy of the stage's own P2 clock path, and close before PH2 because their load is half of ours. The flow's
 own `make lvs` compares nothing on this platform, so the kit's KLayout LVS deck is run on the routed
 logic by flow/lvs.sh in its place, and the row logic_lvs stays on the pending list with that reason.
 
@@ -117,16 +125,25 @@ residue read at 0.8 of the half period. The cascode levels are fractions of VDD,
 the OTA keeps its headroom from 10 to 30 µA, and the core is drawn for 30 µA (the rate-mode note
 has the design).
 
-| rate | IBIAS | power at tt | worst residue error | energy per conversion at tt |
-|---|---|---|---|---|
-| 10 MS/s | 10 µA | 0.67 mW | 0.0076% of FS at tt (of tt, ss_cold, ff_hot) | 67 pJ |
-| 20 MS/s | 20 µA | 1.29 mW | 0.032% of FS at ss_hot (of five corners) | 65 pJ |
-| 30 MS/s | 30 µA | 1.91 mW | 0.140% of FS at ss_hot (of five corners) | 64 pJ |
+| | 10 MS/s | 20 MS/s | 30 MS/s |
+|---|---|---|---|
+| IBIAS | 10 µA | 20 µA | 30 µA |
+| read after P2 rises | 40 ns | 20 ns | 13.3 ns |
+| worst residue error, nominal IBIAS | 0.008% (ff_hot, of tt, ss_cold and ff_hot) | 0.020% (ss_hot) | 0.074% (ss_hot) |
+| worst residue error, IBIAS 10% low at ss_hot | | 0.023% | 0.085% |
+| worst residue error, IBIAS 10% high at ff_cold | | 0.0094% | 0.0059% |
+| model against transistors at ss_hot | | 0.0083% | 0.015% |
+| power at tt | 0.69 mW | 1.34 mW | 1.98 mW |
+| energy per conversion at tt | 69 pJ | 67 pJ | 66 pJ |
 
-The power limit at 20 MS/s, 1.5 mW, is 75 pJ a conversion, and the own power rows hold 10 and
-30 MS/s to the same energy. At 10 MS/s the stage spends a little more a conversion, since the
-cascode divider and the ladder draw the same current at every rate. The figures come from the run
-named under Performance.
+Every residue figure is in % of full scale, limit 0.15%. The power limit at 20 MS/s, 1.5 mW, is 75 pJ
+a conversion, and the own power rows hold 10 and 30 MS/s to the same energy. At 10 MS/s the stage
+spends a little more a conversion, since the cascode divider and the ladder draw the same current at
+every rate. The 30 MS/s mode keeps its limit with the bench current 10% off at both ends, as the
+20 MS/s mode does, because the output reset holds the outputs until the loop closes, the sub-DAC
+switches are wide enough that their resistance in series with Cs no longer lengthens the settling
+tail, and the input pair is drawn at 360 µm (the note on the 30 MS/s tolerance). The figures come
+from the run named under Performance.
 
 ## Offset and gain error
 
@@ -135,11 +152,11 @@ an offset. Over the 30 mismatch runs at tt of the run named under Performance:
 
 | figure | mean | 3σ | range of mean ± 3σ |
 |---|---|---|---|
-| output offset | −0.44 mV | 5.5 mV | −6.0 to +5.1 mV |
-| the same, referred to the stage input | −0.22 mV | 2.8 mV | −3.0 to +2.6 mV |
-| gain error | +0.005% | 0.020% | −0.016 to +0.025% |
-| worst residue error with the offset removed | 0.012% of FS | 0.021% of FS | up to 0.034% of FS |
-| worst residue error with the offset in | 0.19% of FS | 0.47% of FS | up to 0.66% of FS |
+| output offset | +0.23 mV | 5.3 mV | −5.0 to +5.5 mV |
+| the same, referred to the stage input | +0.12 mV | 2.6 mV | −2.5 to +2.8 mV |
+| gain error | +0.003% | 0.027% | −0.024 to +0.030% |
+| worst residue error with the offset removed | 0.015% of FS | 0.029% of FS | up to 0.044% of FS |
+| worst residue error with the offset in | 0.20% of FS | 0.34% of FS | up to 0.55% of FS |
 
 Nearly all of the mismatch error is offset. The input pair, the folding sinks and their CMC share
 contribute about equally, and the boost amplifiers and loads the rest (the offset-budget note has the
@@ -153,15 +170,16 @@ converter's offset is a system figure.
 
 | part | tt, mW at 20 MS/s |
 |---|---|
-| whole stage, supply plus references, VCM and IBIAS | 1.29 |
+| whole stage, supply plus references, VCM and IBIAS | 1.34 |
 | OTA core | 0.87 |
 | boost amplifiers | 0.24 |
 | bias | 0.06 |
-| logic, clock drivers, sub-ADC and references | about 0.12 |
+| logic, clock drivers, sub-ADC and references | about 0.16 |
 
 The whole-stage figure comes from the residue bench and the OTA, boost and bias figures from the
 ota_ac bench at tt, both in the run named under Performance. The logic figure is the difference, an
-estimate. The OTA core stays inside its first budget of 0.89 mW although its tail was raised by a
+estimate. The output reset's driver and the gates of the wider sub-DAC switches raised it from about
+0.12 mW. The OTA core stays inside its first budget of 0.89 mW although its tail was raised by a
 quarter for 30 MS/s (the rate-mode note), and the boost amplifiers draw about three times their first
 budget, because the NMOS-cascode boost amplifiers dominated the amplify-phase noise until their tails
 were raised from 5 to 28 µA.
@@ -171,37 +189,52 @@ were raised from 5 to 28 µA.
 model/gadres_stage.sv is a real-number SystemVerilog model of the stage for system simulation, and
 model/gadres_pipeline.sv puts it in front of seven ideal 1.5-bit stages and an ideal 2-bit flash.
 Each conversion samples the input with the kT/C noise of Cs and Cf, picks D with the two comparators
-and their threshold errors, and works out the output at the read time. The output starts from the
-charge that Cf, the parasitics and the next stage's capacitors share when P2 closes, slews at SR
-while the remaining error is above SR/(β·GBW), and then settles with τ = 1/(β·GBW) towards the
+and their threshold errors, and works out the output at the read time. The loop takes over at the
+later of PH2 closing Cf and the output reset letting go. With the reset held past PH2, as in this
+design, the output starts from zero there. It slews at SR while the remaining error is above SR·τ,
+where the small-signal slope would exceed SR, and then settles with τ = 1/(β·GBW) towards the
 finite-gain value (2·Vin − D·Vref + Vos/β)·T0/(1 + T0), with T0 = A0·β.
 
 The model bench (`model`) takes every parameter from block simulations of the same netlists at the
-same corner, then runs the whole stage on transistors on the residue bench's 13 inputs, in the same
-order and with the same next-stage history, and the model on the same inputs in Icarus, its noise
-off. Both are read 20 ns after P2 rises.
+same corner, rate and bench current as its row, then runs the whole stage on transistors on the
+residue bench's 13 inputs, in the same order and with the same next-stage history, and the model on
+the same inputs in Icarus, its noise off. Both are read at 0.8 of the half period. The bench applies
+a row's fs, tamp and ibias to every deck that depends on them and fails on a setting it does not
+apply.
 
-| parameter | block simulation | tt |
-|---|---|---|
-| GBW | loop gain of the amplify-phase loop: crossover β·GBW, and β from the loop gain over the OTA gain at 1 MHz | 1298 Mrad/s (207 MHz) |
-| SR | OTA in its amplify-phase load, input swung through ±0.4 V | 142 V/µs |
-| A0 | OTA with its CMFB and amplify-phase load, at 1 Hz | 85.1 dB |
-| β | as for GBW | 0.403 |
-| offset | OTA held at zero output by a servo | 0 (below 1 µV at nominal) |
-| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | 107 µV rms (124 µV with kT/C) |
-| comparator threshold errors | sub-ADC alone, bisection | −0.2 mV, +0.2 mV |
+| parameter | block simulation | tt, 20 MS/s | ss_hot, 20 MS/s | ss_hot, 30 MS/s |
+|---|---|---|---|---|
+| GBW | 1/(β·τ), τ from a 10 mV step of the amplify-phase loop, timed from 10% to 1% of the step | 1510 Mrad/s | 1142 Mrad/s | 1448 Mrad/s |
+| the same from the loop's crossover, ωc/β (printed, not used) | loop gain of the amplify-phase loop, β from the loop gain over the OTA gain at 1 MHz | 1363 Mrad/s | 1127 Mrad/s | 1558 Mrad/s |
+| SR | OTA in its amplify-phase load, input swung through ±0.4 V | 143 V/µs | 149 V/µs | 253 V/µs |
+| A0 | OTA with its CMFB and amplify-phase load, at 1 Hz | 85.7 dB | 80.3 dB | 76.5 dB |
+| β | as for the crossover | 0.383 | 0.393 | 0.389 |
+| offset | OTA held at zero output by a servo | 0 (below 1 µV at nominal) | 0 | 0 |
+| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | 106 µV rms | 120 µV rms | 127 µV rms |
+| comparator threshold errors | sub-ADC alone, bisection | −0.2, +0.2 mV | −2.5, +2.5 mV | −2.1, +2.1 mV |
+| PH2_DELAY, RELEASE_DELAY | clock deck: logic with the sampler and CMFB as load, P2 to PH2 rising and to RESET falling | 0.30, 0.41 ns | 0.44, 0.61 ns | 0.44, 0.61 ns |
 
-At tt the model agrees with the transistors within 0.012% of full scale on those 13 inputs, and its
-own residue error is 0.0088%, against 0.0036% on transistors. With its noise on (kT/C of Cs and Cf and
-the amplify-phase noise), a 10-bit pipeline with this stage's model first and an ideal back end
-reaches 60.5 dB SNDR on a coherent sine of 0.39 V amplitude, 1031 cycles in 4096 points.
+| figure | tt, 20 MS/s | ss_hot, 20 MS/s | ss_hot, 30 MS/s |
+|---|---|---|---|
+| model against transistors (limit 0.05%) | 0.011% | 0.0083% | 0.015% |
+| model's own residue error | 0.0075% | 0.021% | 0.059% |
+| transistors' residue error | 0.0035% | 0.020% | 0.074% |
+
+The crossover overstates the loop's speed where the switches in series with Cs and the next stage's
+capacitors add lead, and understates it at tt, so the model takes GBW from the step. With GBW = ωc/β
+and no clock delays the model read 0.075% off the transistors at 30 MS/s and ss_hot (the model note).
+With its noise on (kT/C of Cs and Cf and the amplify-phase noise), a 10-bit pipeline with this
+stage's model first and an ideal back end reaches 60.5 dB SNDR at tt on a coherent sine of 0.39 V
+amplitude, 1031 cycles in 4096 points (60.3 and 60.0 dB at ss_hot at 20 and 30 MS/s).
 
 With the PMOS load replica of the bias generator drawn at twice its width, every current mirrored
 from it halves, the OTA tail among them. The core drawn for 30 MS/s still settles at tt with half its
 bias: on a patched copy the stage read 0.040% and the model 0.065% of full scale there, inside the
-limit (measured at commit ed83b81, before the core took its wide fingers). So the planted fault (half_tail_bias) is aimed at the model bench's slew rate, held at the
-122 V/µs that the sizer assumes (90 V/µs under the fault), and at the residue at ss_hot with IBIAS
-10% low (0.32% under the fault). The faults check of the run named under Performance catches both.
+limit (measured at commit ed83b81, before the core took its wide fingers). So the planted fault
+(half_tail_bias) is aimed at the model bench's slew rate, held at the 122.2 V/µs that the sizer
+assumes (89 V/µs under the fault), and at the residue at ss_hot with IBIAS 10% low (0.59% under the
+fault, in a faults check at commit 76b5a73). The faults check of the run named under Performance
+catches both.
 
 ## Correction logic
 
@@ -231,41 +264,40 @@ netlist, which reports 0 mismatches. The row logic_lvs stays on the pending list
 
 ## Settling sweep
 
-`make settling-sweep` sweeps IBIAS from 12 to 30 µA at tt and ss_hot (run at commit ed83b81, on the
-resized core before it took its wide fingers, and not repeated since). At each point the model bench's block simulations give GBW, SR and β, the loop bench
-gives its own crossover, and a settling run of the whole stage on transistors times a full-scale
-step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has the tables that the command
-wrote. Fed with the same bias current, the loop bench's crossover equals β·GBW at every point, so
-the predictions from the two agree.
+`make settling-sweep` sweeps IBIAS from 12 to 30 µA at tt and ss_hot on the whole stage, with the
+drawn core extracted (run at commit f6e58e2, the design of this datasheet). At each point the model
+bench's block simulations give GBW, SR and β, the loop bench gives its crossover, and a settling run
+times a full-scale step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has the tables
+that the command wrote, and doc/notes/settling-sweep.md the method.
 
-At tt the revised model is long by 19% at 12 µA and within 1% at 30 µA, and the conventional model
-is long by 13 to 34%. At ss_hot the revised model is within −6 to +10% from 12 to 20 µA, but above
-that the measured time falls more slowly than either prediction, and at 30 µA the revised
-prediction is 18.6% short (11.0 against 13.5 ns). Both models start the step from zero and slew at
-the block's SR. Probe runs of the residue bench (the note on settling at ss_hot, commit b4b3dad, the
-first core at 20 µA) show one exponential from 6 ns to the read, with no slower component, and
-place what the models miss at the start of P2. In the non-overlap before P2 the output reset is open
-while the loop is not yet closed, so the output runs open loop to the far side of zero (+0.40 V
-before a −0.4 V residue) and the OTA covers about 0.86 V. It then slews at 105 V/µs where the
-block's SR is 149 V/µs, and one folding sink leaves saturation for about 1 ns. The probe was not
-repeated on the resized core at 30 µA. At 20 and 30 MS/s the residue error at the read still meets
-the specification at every corner (see above).
+The sweep also reads the stage's own waveform: the delay from P2 to PH2 closing, the output where PH2
+closes, the slew rate and the time constant of the tail fitted after 6 ns. A prediction from those
+with the revised model's rule for the end of slewing, where the exponential's slope has fallen to
+SR, lies within −2.7% to +1.4% of the measured time at tt and −1.2% to +1.1% at ss_hot, over the
+whole sweep. The predictions from the block figures alone miss by more, by +12 to +25% at tt and by
+−6 to +17% at ss_hot for the revised model. The report splits that error into its causes. They count
+the settling from P2 rather than from PH2, and they count n = ln(1/ε) time constants from the end of
+slewing where the band lies fewer of them away. They also take the block deck's slew rate, which is
+higher than the stage's own (the stage slews into about 3 pF a side), and 1/(2π·fc) in place of the
+tail's τ. At tt the tail is 18 to 21% faster than the crossover suggests, and at 30 µA and ss_hot it
+is 2.5% slower, because the switches in series with Cs and the next stage's capacitors add lead at the
+crossover but load in a decaying tail (the note on the settling tail at 30 MS/s).
 
 ![settling time against IBIAS](img/settling_sweep.png)
 
 ## Layout
 
 The OTA core is drawn by layout/ota_core.py (`make layout`) in 100 × 175 µm. The input pair is a
-two-dimensional common centroid, four units of three 22.5 µm fingers of each device in ABBA over BAAB with a dummy finger at
+two-dimensional common centroid, four units of four 22.5 µm fingers of each device in ABBA over BAAB with a dummy finger at
 each end of both rows. The sinks form a cross-coupled quad, and the loads, cascodes and CMC devices
 are interdigitated in pairs. Substrate and well ties run along every row, so no N+ area lies more
 than 10.2 µm from a substrate tie (LU.b allows 20 µm), and an NWell tie runs between every two PMOS
 rows for LU.a. The core is clean in the kit's KLayout DRC
 deck and matches its schematic in LVS (`signoff run signoff/ota_core.toml`), and our own script
 (`make layout-rules`) measures LU.b and the wide-metal spacing rules again. Extraction is
-capacitance only. It puts 106 and 105 fF of wiring on the X folding nodes, 38 and 37 fF on the Y nodes,
-46 and 46 fF on the outputs and 30 and 24 fF on the inputs (the extracted netlist of
-`signoff run signoff/ota_core.toml` in the run named under Performance).
+capacitance only. It puts 110 and 109 fF of wiring on the X folding nodes, 38 and 37 fF on the Y nodes,
+46 and 46 fF on the outputs and 35 and 29 fF on the inputs, with 219 devices (the extracted netlist
+of the stage in the run named under Performance).
 
 ![OTA core layout](img/ota_core_layout.png)
 
@@ -273,26 +305,28 @@ capacitance only. It puts 106 and 105 fF of wiring on the X folding nodes, 38 an
 
 The input pair is sized with the revised settling model (Aminzadeh, Lotfi, Mafinezhad, "Design of
 low-power single-stage operational amplifiers based on an optimized settling model", Section 4.1).
-`make size` reports, for ts = 19.5 ns, ε = 7.3e-4, β = 0.43, CL = 2.5 pF a side, a 0.44 V step and
-gm/ID = 15:
+The sizer takes the stage's fixed delay as an input with its source, here the 0.61 ns from P2 to the
+output reset's release at ss_hot (the model bench's clock deck), and sizes for the time that is left
+of the read. `make size` reports, for the read 20 ns into P2, ε = 7.3e-4, β = 0.43, CL = 2.5 pF a
+side, a 0.44 V step and gm/ID = 15:
 
 | model | GBW | gm | tail |
 |---|---|---|---|
-| revised | 145.0 MHz | 2.28 mS | 304 µA |
-| conventional | 164.0 MHz | 2.58 mS | 344 µA |
+| revised | 145.9 MHz | 2.29 mS | 305.5 µA |
+| conventional | 165.0 MHz | 2.59 mS | 345.5 µA |
 
-For 30 MS/s (ts = 12.8 ns, the read at 13.3 ns less the sub-DAC switch) the same command reports:
+For 30 MS/s (the read at 13.33 ns less the same delay) the same command reports:
 
 | model | GBW | gm | tail |
 |---|---|---|---|
-| revised | 221.0 MHz | 3.47 mS | 463 µA |
-| conventional | 249.9 MHz | 3.93 mS | 523 µA |
+| revised | 222.4 MHz | 3.49 mS | 465.7 µA |
+| conventional | 251.5 MHz | 3.95 mS | 526.6 µA |
 
 The two GBW figures differ by exactly 1/(β·ts), and the revised tail is 11.6% lower at both rates.
 The core is drawn for 30 µA: its tail runs about 390 µA at 20 µA and tt, and about 600 µA at 30 µA and
-ss_hot, where the input pair sits at gm/ID = 16. That is more than the revised model asks for at
-ss_hot, because the step starts beyond zero and the output then slews below the block's SR (see the
-settling sweep).
+ss_hot. That is more than the revised model asks for at ss_hot, because the stage's β is 0.39 rather
+than 0.43, it slews into more load than the block deck, and the switches in series with its
+capacitors lengthen the tail (see the settling sweep).
 
 ![tail current under both models](img/tail_current.png)
 
@@ -306,4 +340,5 @@ first two after the wake-up are full-scale jumps in both directions. The inputs 
 
 ![settling after full-scale jumps at tt](img/residue_settling.png)
 
-The plots were made by `make plots` (doc/plots.py) from `make sim`, the residue bench at tt.
+The plots were made by `make plots` (doc/plots.py) from `make sim`, the residue bench at tt, on
+commit 018c9ec.

@@ -185,3 +185,50 @@ degrees for a margin.
 | residue | 2804 (30 of its 40 runs are mismatch samples at tt) | The eight wake-up cycles are 8 of 21 simulated cycles. Starting the CMFB sense capacitors at their settled level would let fewer wake-up cycles reach the same residues. |
 | loop | 1131 (60 of its 65 runs are mismatch samples) | Each run makes 14 AC sweeps of 241 points (40 a decade from 10 kHz to 10 GHz), and ngspice solves the operating point before each. 20 points a decade, or a sweep from 100 kHz, halves or shortens every sweep, but `meas` interpolates linearly between points, so the margins must be compared. |
 | fault swapped_high_taps | 318 | The comparator bench runs all 30 samples with the swapped taps, though every sample trips near −100 mV. |
+
+### With the 30 MS/s tolerance
+
+The 30 MS/s tolerance adds two residue runs and two model runs (its agreement at ss_hot at 20 and
+30 MS/s), five comparator runs (the sub-ADC's thresholds at each corner), a copy of the stage's P2
+clock path that drives the next stage in every deck that carries it, an SR latch and driver for the
+output reset, and four more fingers a side in the drawn input pair. The model bench also runs a
+clock deck and a closed-loop step in each run. Both sides below were measured inside `.ci/run` on
+a clean clone on this machine, with CI=true and an empty HOME, while other simulations shared it:
+
+    python3 doc/cpu_by_bench.py --table cpu.md -- bash .ci/run
+
+95d9181 ended SIGNOFF PASS in 1713 s of wall time and 018c9ec (the distribution's python3 first on
+PATH) in 1305 s, both configurations. In CPU seconds:
+
+| bench | 95d9181 | 018c9ec | runs |
+|---|---:|---:|---|
+| residue | 3496 | 4112 | 45, 47 |
+| threshold | 2074 | 2570 | 35, 35 |
+| loop | 1270 | 1382 | 66, 66 |
+| model | 100 | 396 | 1, 3 |
+| comparator | 323 | 395 | 30, 35 |
+| ota_ac (both configurations) | 103 | 118 | 11, 11 |
+| flow | 71 | 74 | 1, 1 |
+| noise | 22 | 24 | 5, 5 |
+| tracking | 6 | 7 | 5, 5 |
+| logic and unmapped | 2 | 2 | |
+| faults | 537 | 278 | |
+| benches and faults | 8004 | 9358 | |
+| growth over 95d9181 | | +16.9% | |
+
+That is over the 10% that this step was allowed, and the miss is on the pending list. A residue run
+costs 12.6% more and a threshold run 24% more. Single runs side by side at tt (`/usr/bin/time` around
+`signoff sim`) put the residue bench at 78.8 s on 95d9181 against 83.4 to 88.4 s on the new design, and
+the threshold bench at 58.0 against 67.4 s. Taking the next stage's clock copy out again, or the new
+reset back to its old gate and size, each moved a residue run by less than the spread between
+repeated runs (81.7 to 85.9 s), so the cost is spread over the added devices and none of them alone
+carries it. Two cuts were tried:
+
+- KLU in place of the default solver in the residue deck took a run at tt from 83.4 to 89.8 s. Not
+  kept.
+- The planted swapped_high_taps now fails the sub-ADC's thresholds at the five corners, five runs of
+  about 11 s, in place of the 30 mismatch samples of comparator_high, which also catch it (−218 mV
+  in a faults check at 76b5a73). The fault went from 333 to 57 CPU seconds, and the new rows cost 72.
+
+The threshold bench's first step went from 0.1 to 0.02 ns to get past a failed first point (the
+bench's own comment). At tt that moved a run from 67.4 to 67.8 s, within the spread.
