@@ -71,3 +71,30 @@ The first run printed a strobe lag of −33 ns for the 30 MS/s residue at ff_col
 bench searched for both edges from 15 ns into the cycle, and at 30 MS/s P1E falls 14.5 ns into the
 cycle, so the search found the PH1E edge of the next cycle. The search now starts a quarter of the
 period into the cycle, ahead of P1E at both rates.
+
+## After the 30 MS/s tolerance
+
+`make crossings` was run again on commit d3f675c, with the output reset held until the loop closes,
+the sub-DAC switches three times wider and the input pair drawn at 360 µm, and with the new
+residue rows at 30 MS/s and the sub-ADC's thresholds at each corner.
+
+| figure | row limit | ss_cold_high | ff_hot_low | ss_hot_passives_fast | ff_cold_passives_slow |
+|---|---|---|---|---|---|
+| residue error at 20 MS/s, % FS | ≤ 0.15 | 0.0055 | 0.0095 | 0.011 | 0.0061 |
+| residue error at 30 MS/s, % FS (stretch) | ≤ 0.15 | 0.0073 | 0.028 | 0.045 | 0.0040 |
+| residue error at 30 MS/s with IBIAS 27 / 33 µA, % FS | ≤ 0.15 | 0.0039 / 0.011 | 0.021 / 0.042 | 0.047 / 0.049 | 0.0078 / 0.0023 |
+| residue error at 10 MS/s, % FS | ≤ 0.15 | 0.0088 | 0.010 | 0.012 | 0.0083 |
+| residue error with IBIAS 18 / 22 µA, % FS | ≤ 0.15 | 0.0068 / 0.0049 | 0.010 / 0.0096 | 0.012 / 0.012 | 0.0076 / 0.0048 |
+| DC gain, dB | ≥ 66 | 90.2 | 80.8 | 80.1 | 90.1 |
+| DC gain at VCM ± 0.2 V at 30 / 10 µA, dB | ≥ 66 | 87.9 / 90.9 | 71.4 / 77.9 | 72.4 / 75.1 | 87.4 / 91.1 |
+| phase margin, CM and boost, degrees | ≥ 60 | 86.0, 80.1, 73.1 | 84.3, 82.5, 75.1 | 85.0, 81.9, 74.1 | 85.4, 80.6, 73.6 |
+| the same at 30 µA, degrees | ≥ 60 | 86.5, 79.8, 70.5 | 84.3, 82.6, 75.9 | 84.8, 82.0, 74.6 | 85.7, 80.3, 71.0 |
+| tracking time constant, ns | ≤ 2.3 | 0.79 | 0.94 | 1.12 | 0.66 |
+| thresholds of the sub-ADC alone, mV | ±50 | +0.2 / −0.2 | −0.6 / +0.6 | −3.7 / +3.7 | +4.1 / −4.1 |
+| thresholds in the stage, mV | ±50 | +1.0 / −1.4 | −0.2 / +0.2 | −1.8 / +1.8 | +3.3 / −3.3 |
+| strobe after PH1E, ps | ≥ 0 | 100.6 | 99.8 | 161.7 | 68.1 |
+| power at 10, 20 and 30 MS/s, mW | 0.75, 1.5, 2.25 at tt only | 0.69, 1.37, 2.05 | 0.67, 1.27, 1.87 | 0.56, 1.12, 1.67 | 0.83, 1.59, 2.35 |
+
+Every row holds at the four crossings but power at fast and cold with slow passives (1.32 V,
+−40 C), which is stated at tt, where the stage draws 0.69, 1.34 and 1.98 mW. The target ends in an
+error there, as before.
