@@ -77,6 +77,23 @@ at the same current. Its Cgg lowers β from 0.41 to 0.39 at ss_hot and raises th
 85 C from 141.8 to 144.7 µV (limit 150), and the core was redrawn (`signoff run
 signoff/ota_core.toml`: DRC clean, LVS match).
 
+## Failures met
+
+**The threshold bench's first time point.** In the first CI run on the kept design (commit 6a4e1f8)
+the threshold bench stopped at ff_cold and in mismatch samples 6 and 9 at tt with "timestep too
+small" at 1 ps, right after an operating point that had converged. At ff_cold that operating point
+matched, within 50 mV at every node, the one of a copy that ran through, and the deck ran through
+with either the raw bench P2 in place of the next stage's clock copy or the reset at its old size,
+so we found no one block behind it. The deck's first step went from 0.1 to 0.02 ns, after
+which ff_cold and all 30 samples at tt ran (`signoff sim signoff/gadres.toml threshold --corner
+ff_cold --samples 0` and `--corner tt --samples 30`). ff_cold gave ±1.758 mV, as the variants that
+had converged did. Neither `itl4=50` nor `maxord=2` helped.
+
+**A sizer test on Python 3.13.** `.ci/run` now runs under the distribution's python3, whose argparse
+lets an option with two values take the next option string as its second value. The test of a delay
+without its source put `--delay 0.41e-9` before `--vswing` and read a different message there. The
+test now puts the delay last, and the sizer refuses a source that is an option string.
+
 ## The kept design at the other rows
 
 Figures from single-bench runs on the kept design (76b5a73), with the commands above at each
