@@ -283,6 +283,17 @@ tail's τ. At tt the tail is 18 to 21% faster than the crossover suggests, and a
 is 2.5% slower, because the switches in series with Cs and the next stage's capacitors add lead at the
 crossover but load in a decaying tail (the note on the settling tail at 30 MS/s).
 
+| IBIAS | tt, measured | tt, predicted from the waveform | ss_hot, measured | ss_hot, predicted from the waveform | revised model from block figures, tt / ss_hot |
+|---|---|---|---|---|---|
+| 12 µA | 17.85 ns | 18.10 ns (+1.4%) | 22.52 ns | 22.25 ns (−1.2%) | +25.2% / +17.3% |
+| 16 µA | 14.38 ns | 14.42 ns (+0.2%) | 18.32 ns | 18.17 ns (−0.9%) | +22.5% / +11.5% |
+| 20 µA | 12.31 ns | 12.20 ns (−0.9%) | 15.87 ns | 15.78 ns (−0.6%) | +19.7% / +5.6% |
+| 24 µA | 10.93 ns | 10.72 ns (−1.9%) | 14.26 ns | 14.26 ns (−0.1%) | +16.8% / −0.0% |
+| 30 µA | 9.57 ns | 9.30 ns (−2.7%) | 12.70 ns | 12.85 ns (+1.1%) | +11.9% / −6.1% |
+
+The times run from P2 rising at the bench to the last time outside 0.073% of the step, and the
+report has every point of the sweep.
+
 ![settling time against IBIAS](img/settling_sweep.png)
 
 ## Layout
