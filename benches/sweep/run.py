@@ -2,7 +2,6 @@
 """Settling bench of the sweep: block simulations, the loop bench and a settling run of the stage."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -67,13 +66,10 @@ def loop_crossover(folder, header, netlist, bias=None):
 
 
 def supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    if not text:
+    vdd = model_bench.setting("SIGNOFF_VDD", 0, 5)
+    if vdd is None:
         raise model_bench.BenchError("SIGNOFF_VDD is not set")
-    try:
-        return float(text)
-    except ValueError:
-        raise model_bench.BenchError(f"SIGNOFF_VDD is not a number: {text}") from None
+    return vdd
 
 
 def step_count(text):
