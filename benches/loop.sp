@@ -6,6 +6,7 @@
 .include design/bias.spice
 .include design/sampler.spice
 .include benches/nextstage.spice
+.include $ROOT/design/wiring.spice
 
 .param vdd=1.2
 .param ibias=20u
@@ -47,6 +48,11 @@ Xsampler vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb 
 Xota gn gp outp outn cmcgate xp xn yp yn gxpgate gxngate gypgate gyngate vbp vbn vdd 0 ota_core
 Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+
+* wiring between the blocks, on the sampler's and the boost amplifiers' side of each break
+Xwsum topp topn 0 wire_summing
+Xwout outp outn 0 wire_outputs
+Xwboost xp xn yp yn gxp gxn gyp gyn 0 wire_boost
 
 * next stage, sampling in P2
 Vnext vcmi2 0 {vdd/2 - 0.15}

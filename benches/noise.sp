@@ -10,6 +10,7 @@ gadres noise bench: amplify-phase .noise plus the charge sampled in P1, input-re
 .param fmin=1k fmax=20g
 
 .include benches/nextstage.spice
+.include $ROOT/design/wiring.spice
 
 * supplies and references
 VSUP vdd 0 {vdd}
@@ -47,6 +48,11 @@ XSAMPLER vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb 
 XOTA topn topp outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vdd 0 ota_core
 XBOOST xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 XCMFB outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+
+* wiring between the blocks
+XWSUM topp topn 0 wire_summing
+XWOUT outp outn 0 wire_outputs
+XWBOOST xp xn yp yn gxp gxn gyp gyn 0 wire_boost
 
 * next stage, sampling in P2
 VCMI2 vcmi2 0 {0.3*vdd}

@@ -4,6 +4,7 @@
 .include design/ota_boost.spice
 .include design/cmfb.spice
 .include design/bias.spice
+.include $ROOT/design/wiring.spice
 
 .param vdd=1.2
 .param ibias=20u
@@ -30,6 +31,8 @@ Xbias ibias vbp vbn vx vy vbb vcmi vcmref vddbias 0 bias
 Xota inp inn outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vddota 0 ota_core
 Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vddboost 0 ota_boost
 Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+Xwout outp outn 0 wire_outputs
+Xwboost xp xn yp yn gxp gxn gyp gyn 0 wire_boost
 
 * input drive
 * The servo sets the input difference at DC so that the output difference sits
@@ -61,8 +64,6 @@ Xnextpn outp ph2 nextp 0 sg13_lv_nmos w=15u l=0.4u ng=3
 Xnextpp outp ph2b nextp vdd sg13_lv_pmos w=25u l=0.4u ng=5
 Xnextcp nextp nexttopp cap_cmim w=25.8u l=25.8u
 Xnexttp nexttopp ph2 vnext 0 sg13_lv_nmos w=5u l=0.3u
-* estimated wiring
-Cwirep outp 0 50f
 
 * amplify-phase load, N side
 Xcfn outn sumn cap_cmim w=25.8u l=25.8u
@@ -73,8 +74,6 @@ Xnextnn outn ph2 nextn 0 sg13_lv_nmos w=15u l=0.4u ng=3
 Xnextnp outn ph2b nextn vdd sg13_lv_pmos w=25u l=0.4u ng=5
 Xnextcn nextn nexttopn cap_cmim w=25.8u l=25.8u
 Xnexttn nexttopn ph2 vnext 0 sg13_lv_nmos w=5u l=0.3u
-* estimated wiring
-Cwiren outn 0 50f
 
 * next stage's own input common mode
 Vnext vnext 0 {vdd/2 - 0.15}

@@ -8,6 +8,8 @@ gadres tracking bench: charge on Cs and Cf after a full-scale input jump in P1
 .param ibias=20u
 .param jump=0.8
 
+.include $ROOT/design/wiring.spice
+
 VSUP vdd 0 {vdd}
 IBIAS vdd ibias {ibias}
 RBIAS vdd ibias 1meg
@@ -43,9 +45,10 @@ VELB elb 0 {vdd}
 XBIAS ibias vbp vbn vx vy vbb vcmi vcmref vdd 0 bias
 XSAMPLER vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
 + ph1 ph1b eh ehb ez ezb el elb vdd 0 sampler
-* OTA input gates, estimated
+* OTA input gates, estimated, and the summing-node wiring up to them
 CGP topp 0 0.11p
 CGN topn 0 0.11p
+XWSUM topp topn 0 wire_summing
 ROUT outp vcm 1meg
 ROUN outn vcm 1meg
 

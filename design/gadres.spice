@@ -1,5 +1,7 @@
 * gadres stage top
 
+.include wiring.spice
+
 .subckt gadres VINP VINN VOUTP VOUTN VREFP VREFN VCM IBIAS P1 P1E P2 DH DL VDD VSS
 
 * clocks and sub-DAC decode
@@ -21,4 +23,11 @@ XCMFB VOUTP VOUTN CMC VCM VCMREF PH1 PH1B PH2 PH2B VDD VSS cmfb
 
 * bias from IBIAS
 XBIAS IBIAS VBP VBN VX VY VBB VCMI VCMREF VDD VSS bias
+
+* wiring between the blocks
+XWSUM TOPP TOPN VSS wire_summing
+XWOUT VOUTP VOUTN VSS wire_outputs
+XWBOOST XP XN YP YN GXP GXN GYP GYN VSS wire_boost
+XWCLK PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB VSS wire_clocks
+XWCMP STROBE CLEAR VSS wire_comparators
 .ends gadres

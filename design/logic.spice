@@ -84,22 +84,4 @@ XEL ELBAR EL ELB VDD VSS logic_driver scale=0.5 ; 0.5 pF
 XSTROBE1 PH1EB P2BAR STROBE1 VDD VSS logic_nand2
 XSTROBE2 STROBE1 STROBE VDD VSS logic_inv wn=4u wp=8u ; about 40 fF of comparator clock gates
 XCLEAR P1EBAR CLEAR VDD VSS logic_inv wn=1.5u wp=3u ; about 15 fF of latch inputs
-
-* estimated wiring to the sampler, CMFB and sub-ADC, about 0.15 fF/um
-XCWPH1 PH1 VSS cparasitic c=40f ; 250 um along eight input gates, the CMFB and the output reset
-XCWPH1B PH1B VSS cparasitic c=40f ; as XCWPH1
-XCWPH1E PH1E VSS cparasitic c=15f ; 100 um to the two top-plate gates
-XCWPH1EB PH1EB VSS cparasitic c=15f ; as XCWPH1E
-XCWPH2 PH2 VSS cparasitic c=40f ; 250 um along the feedback gates and the CMFB
-XCWPH2B PH2B VSS cparasitic c=40f ; as XCWPH2
-XCWRESET RESET VSS cparasitic c=30f ; 200 um to the output reset
-XCWRESETB RESETB VSS cparasitic c=30f ; as XCWRESET
-XCWEH EH VSS cparasitic c=20f ; 130 um to the sub-DAC gates on both sides
-XCWEHB EHB VSS cparasitic c=20f ; as XCWEH
-XCWEZ EZ VSS cparasitic c=20f ; as XCWEH
-XCWEZB EZB VSS cparasitic c=20f ; as XCWEH
-XCWEL EL VSS cparasitic c=20f ; as XCWEH
-XCWELB ELB VSS cparasitic c=20f ; as XCWEH
-XCWSTROBE STROBE VSS cparasitic c=15f ; 100 um across to the sub-ADC
-XCWCLEAR CLEAR VSS cparasitic c=15f ; as XCWSTROBE
 .ends logic

@@ -75,17 +75,4 @@ Xbxp XP VX GXP NB NC VBB VDD VSS ota_boost_x
 Xbxn XN VX GXN NB NC VBB VDD VSS ota_boost_x
 Xbyp YP VY GYP NB PC VBB VDD VSS ota_boost_y
 Xbyn YN VY GYN NB PC VBB VDD VSS ota_boost_y
-
-* estimated wiring to the core
-* The amplifiers sit beside the core, so each cascode gate line runs about 80 um of Metal2
-* (about 0.12 fF/um with fringe) and each folding-node line about 40 um.
-XCWGXP GXP VSS cparasitic c=10f
-XCWGXN GXN VSS cparasitic c=10f
-XCWGYP GYP VSS cparasitic c=10f
-XCWGYN GYN VSS cparasitic c=10f
-XCWXP XP VSS cparasitic c=5f
-XCWXN XN VSS cparasitic c=5f
-XCWYP YP VSS cparasitic c=5f
-XCWYN YN VSS cparasitic c=5f
-
 .ends ota_boost

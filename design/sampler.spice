@@ -67,13 +67,4 @@ XMDLN BSN ELB VREFP VDD sg13_lv_pmos w=150u l=0.3u ng=30
 XMRN OUTP RESET  OUTN VSS sg13_lv_nmos w=50u l=0.4u ng=10
 XMRP OUTP RESETB OUTN VDD sg13_lv_pmos w=100u l=0.4u ng=20
 
-* estimated wiring
-XCWTP TOPP VSS cparasitic c=15f
-XCWTN TOPN VSS cparasitic c=15f
-XCWSP BSP VSS cparasitic c=20f
-XCWSN BSN VSS cparasitic c=20f
-XCWFP BFP VSS cparasitic c=20f
-XCWFN BFN VSS cparasitic c=20f
-XCWOP OUTP VSS cparasitic c=30f
-XCWON OUTN VSS cparasitic c=30f
 .ends sampler

@@ -34,12 +34,6 @@ XM14 OP A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; weak, sets the low trip point
 XM15 ON B VSS VSS sg13_lv_nmos w=1u l=0.13u ; as XM13
 XM16 ON B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; as XM14
 
-* estimated wiring, about 0.15 fF/um
-* Each pair of nodes gets the same load, so the estimate adds no offset.
-XCWA A VSS cparasitic c=2f ; 15 um across the latch and output inverter
-XCWB B VSS cparasitic c=2f ; as XCWA
-XCWP P VSS cparasitic c=3f ; 20 um over four input fingers to the latch source
-XCWQ Q VSS cparasitic c=3f ; as XCWP
 .ends strongarm
 
 .subckt subadc_nor2 A B Y VDD VSS
@@ -96,8 +90,4 @@ XLOW VINP VINN TAPL TAPH STROBE LOWP LOWN VDD VSS strongarm
 * decision latches
 XLATCHH HIGHP HIGHN CLEAR DH DHB VDD VSS subadc_latch
 XLATCHL LOWP LOWN CLEAR DL DLB VDD VSS subadc_latch
-
-* estimated wiring, about 0.15 fF/um
-XCWSTROBE STROBE VSS cparasitic c=10f ; 60 um to both tails and eight reset gates
-XCWCLEAR CLEAR VSS cparasitic c=6f ; 40 um to the four NOR3 gates
 .ends subadc

@@ -1,11 +1,13 @@
 """Draws ota_core from the kit's MOS and tie PCells, placed and wired with gdstk."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import (ACTIV, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, box, label, load, main,  # noqa: E402
+                 shapes, snap, strap_gates, strip_to_track, via_array, write)
 
 # devices of design/ota_core.spice: kind, w and l (um), ng, drain, gate, source, bulk
 DEVICES = {
@@ -32,18 +34,10 @@ INPUT_PATTERN = ("ABBA", "BAAB")
 
 PORTS = "INP INN OUTP OUTN CMC XP XN YP YN GXP GXN GYP GYN VBP VBN VDD VSS".split()
 
-# layers (number, datatype)
-ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
-VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
-PSD, NWELL, METAL3_TEXT = (14, 0), (31, 0), (30, 25)
-
-GRID = 0.005
 UNIT_GAP = 0.6
 TRACK_SPACE = 0.4
 GATE_PITCH = 0.8
 GATE_TRACK = 0.38
-VIA = 0.19
-VIA1_PITCH = 0.41
 VIA2_PITCH = 0.48
 TRUNK_SPACE = 0.6
 
@@ -57,10 +51,6 @@ GATE_WIDTH = 0.5
 # trunks from the array outwards; VDD, VSS and TAIL run on both sides
 LEFT = ["XP", "YP", "OUTP", "TAIL", "INP", "GXP", "GYP", "VBP", "VSS", "VDD"]
 RIGHT = ["XN", "YN", "OUTN", "TAIL", "INN", "GXN", "GYN", "VBN", "CMC", "VSS", "VDD"]
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def split(device, count):
@@ -134,69 +124,22 @@ def unit_parameters(name, fingers):
     return kind, round(width / count * fingers, 4), length, fingers
 
 
-def draw_pcells(units, tie_width, path):
-    """Writes one GDS cell for each MOS unit and tie strip, drawn by the kit's PCells."""
-    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(root), str(root / "pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
-
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    names = {}
+def pcell_list(units, tie_width):
+    """The kit's PCells that the core needs: one a MOS unit and one a tie strip."""
     wanted = [(f"{kind}_w{w:g}_l{l:g}_ng{ng}", kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
               for kind, w, l, ng in units]
-    wanted += [(f"{kind}_w{tie_width:g}", kind, {"w": f"{tie_width:g}u", "l": "1u"}) for kind in ("ptap1", "ntap1")]
-    for name, kind, parameters in wanted:
-        # one PCell at a time, each made static and renamed
-        cell = layout.create_cell(kind, "SG13_dev", parameters)
-        if cell is None or cell.bbox().empty():
-            raise SystemExit(f"the kit's {kind} PCell drew nothing for {parameters}")
-        index = layout.convert_cell_to_static(cell.cell_index())
-        layout.cell(index).name = name.replace(".", "p")
-        names[name] = layout.cell(index).name
-    for cell in list(layout.each_cell()):
-        if cell.name not in names.values():
-            layout.delete_cell(cell.cell_index())
-    layout.write(str(path))
-    return names
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cut(cell, layer, x, y, size=VIA):
-    """A square cut with its lower left corner at (x, y), snapped as one so that it keeps its size."""
-    box(cell, layer, snap(x), snap(y), snap(x) + size, snap(y) + size)
-
-
-def via_array(cell, layer, x0, y0, x1, y1, pitch, margin=0.06):
-    """Fills a crossing with vias, at least margin inside both metals."""
-    columns = max(1, int((x1 - x0 - 2 * margin - VIA) // pitch) + 1)
-    rows = max(1, int((y1 - y0 - 2 * margin - VIA) // pitch) + 1)
-    left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + VIA) / 2)
-    bottom = snap((y0 + y1) / 2 - ((rows - 1) * pitch + VIA) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            cut(cell, layer, x, y)
-
-
-def shapes(cell, layer):
-    return [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    return wanted + [(f"{kind}_w{tie_width:g}", kind, {"w": f"{tie_width:g}u", "l": "1u"})
+                     for kind in ("ptap1", "ntap1")]
 
 
 class Core:
-    def __init__(self, library, names):
+    def __init__(self, cells):
         self.top = gdstk.Cell("ota_core")
-        self.cells = {cell.name: cell for cell in library.cells}
-        self.names = names
+        self.cells = cells
         self.tracks = {}  # net: [(y, width, x_min, x_max)]
 
     def cell(self, name):
-        return self.cells[self.names[name]]
+        return self.cells[name]
 
     def track(self, net, y, width, x_min, x_max):
         self.tracks.setdefault(net, []).append((snap(y), width, snap(x_min), snap(x_max)))
@@ -230,30 +173,11 @@ class Core:
             strips = sorted({(b[0][0] + b[1][0]) / 2 for b in shapes(cell, METAL1) if b[1][1] - b[0][1] > height - 0.01})
             for index, centre in enumerate(strips):
                 net = source if index % 2 == 0 else drain
-                y, w = track_y[net], track_w[net]
-                count = max(1, min(3, int((w - 0.02 - VIA) // VIA1_PITCH) + 1))
-                span = (count - 1) * VIA1_PITCH + VIA
-                base = snap(y - span / 2)
-                box(self.top, METAL1, x + centre - 0.105, base - 0.05, x + centre + 0.105, base + span + 0.05)
-                for k in range(count):
-                    cut(self.top, VIA1, x + centre - VIA / 2, base + k * VIA1_PITCH)
+                strip_to_track(self.top, x + centre, track_y[net], track_w[net])
                 reach[net].append(x + centre)
 
             # gate fingers strapped in GatPoly under the active, contacted and taken to the gate track
-            fingers = shapes(cell, GATPOLY)
-            left, right = x + min(b[0][0] for b in fingers), x + max(b[1][0] for b in fingers)
-            if right - left < 0.5:
-                left, right = snap((left + right) / 2 - 0.25), snap((left + right) / 2 + 0.25)
-            box(self.top, GATPOLY, left, bottom - 0.60, right, bottom - 0.18)
-            box(self.top, METAL1, left, bottom - 0.60, right, bottom - 0.26)
-            count = int((right - left - 0.14 - 0.16) // 0.36) + 1
-            start = (left + right) / 2 - ((count - 1) * 0.36 + 0.16) / 2
-            for k in range(count):
-                cut(self.top, CONT, start + k * 0.36, bottom - 0.47, 0.16)
-            centre, y = snap((left + right) / 2), gate_y[gate]
-            box(self.top, METAL1, centre - 0.105, bottom - 0.5, centre + 0.105, y - VIA / 2 - 0.05)
-            cut(self.top, VIA1, centre - VIA / 2, y - VIA / 2)
-            reach[gate].append(centre)
+            reach[gate].append(strap_gates(self.top, cell, x, bottom, gate_y[gate]))
             x = snap(x + width + UNIT_GAP)
 
         # one pSD over the whole row, so that no gap between units is narrower than pSD.b
@@ -292,8 +216,7 @@ class Core:
                     box(self.top, METAL2, min(a - 0.2, x0), y - w / 2, max(b + 0.2, x1), y + w / 2)
                     via_array(self.top, VIA2, x0, y - w / 2, x1, y + w / 2, VIA2_PITCH)
                 if net in PORTS and (side == -1 or net not in LEFT):
-                    self.top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                                             layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+                    label(self.top, net, (x0 + x1) / 2, (y0 + y1) / 2, METAL3)
 
 
 def build(out):
@@ -309,11 +232,7 @@ def build(out):
             half_width = max(half_width, total / 2)
     tie_width = snap(2 * half_width + 1.0)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    pcells = out.with_name("ota_core_devices.gds")
-    names = draw_pcells(units, tie_width, pcells)
-    library = gdstk.read_gds(str(pcells))
-    core = Core(library, names)
+    core = Core(load(pcell_list(units, tie_width), out.with_name("ota_core_devices.gds")))
 
     # rows, ties and wells from the top down
     y, well, well_top = 0.0, None, None
@@ -334,20 +253,9 @@ def build(out):
             y = core.row(entry, y - 0.4) - 0.9
     core.trunks(tie_width / 2)
 
-    result = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
-    result.add(core.top, *core.top.dependencies(True))
-    result.write_gds(str(out))
-    pcells.unlink()
+    write(core.top, out)
     return core
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/layout/ota_core.gds", type=Path)
-    args = parser.parse_args()
-    build(args.out)
-    print(f"wrote {args.out}")
-
-
 if __name__ == "__main__":
-    main()
+    main(build, "ota_core", __doc__)

@@ -1,4 +1,4 @@
-"""Renders the OTA core's GDS to a PNG with KLayout's LayoutView."""
+"""Renders a drawn block's GDS to a PNG with KLayout's LayoutView."""
 
 import argparse
 import os
@@ -19,10 +19,20 @@ COLOURS = {
     (10, 0): 0xe0a020,  # Metal2
     (29, 0): 0x404040,  # Via2
     (30, 0): 0xa040c0,  # Metal3
+    (128, 0): 0x806040,  # PolyRes
+    (50, 0): 0x20a0a0,  # Metal4
+    (67, 0): 0x808080,  # Metal5
+    (36, 0): 0xe06080,  # MIM
+    (126, 0): 0x604020,  # TopMetal1
+    (134, 0): 0x40a040,  # TopMetal2
 }
 
+# port labels, one text layer a metal
+PIN_TEXT = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)]
+
 # KLayout stipple numbers: 0 solid, 1 hollow, 5 and 9 diagonal hatches, 2 dotted
-STIPPLES = {(31, 0): 2, (14, 0): 1, (1, 0): 0, (5, 0): 0, (8, 0): 5, (10, 0): 9, (30, 0): 5}
+STIPPLES = {(31, 0): 2, (14, 0): 1, (1, 0): 0, (5, 0): 0, (8, 0): 5, (10, 0): 9, (30, 0): 5, (128, 0): 1,
+            (50, 0): 9, (67, 0): 1, (36, 0): 2, (126, 0): 1, (134, 0): 5}
 
 
 def render(gds, png, width):
@@ -33,7 +43,8 @@ def render(gds, png, width):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "1.5")
-    index = view.load_layout(str(gds), True)
+    # only the layers listed here, so that the PCells' own annotations stay out of the picture
+    index = view.load_layout(str(gds), False)
     view.max_hier()
     layout = view.cellview(index).layout()
     for (layer, datatype), colour in COLOURS.items():
@@ -45,6 +56,14 @@ def render(gds, png, width):
         properties.frame_color = colour
         properties.dither_pattern = STIPPLES.get((layer, datatype), 0)
         view.insert_layer(view.end_layers(), properties)
+    for layer, datatype in PIN_TEXT:
+        if layout.find_layer(layer, datatype) is None:
+            continue
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{layer}/{datatype}@1"
+        properties.frame_color = 0x000080
+        properties.transparent = True
+        view.insert_layer(view.end_layers(), properties)
     box = view.cellview(index).cell.dbbox().enlarged(1.0, 1.0)
     height = int(width * box.height() / box.width())
     png.parent.mkdir(parents=True, exist_ok=True)
@@ -53,8 +72,8 @@ def render(gds, png, width):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path, nargs="?", default=Path("build/layout/ota_core.gds"))
-    parser.add_argument("--out", type=Path, default=Path("doc/img/ota_core_layout.png"))
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args()
     os.environ.setdefault("QT_QPA_PLATFORM", "offscreen")

@@ -2,6 +2,7 @@ gadres model: delay from the P2 pin to the feedback switches and to the release 
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/design/wiring.spice
 
 .param fs=20e6
 .param per={1/fs} half={per/2}
@@ -42,6 +43,7 @@ XLOGIC p1 p1e p2 dh dhb dl dlb ph1 ph1b ph1e ph1eb ph2 ph2b reset resetb eh ehb 
 XSAMPLER vcm vcm topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
 + reset resetb eh ehb ez ezb el elb vdd 0 sampler
 XCMFB outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+XWCLK ph1 ph1b ph1e ph1eb ph2 ph2b reset resetb eh ehb ez ezb el elb 0 wire_clocks
 
 .control
 set num_threads=1

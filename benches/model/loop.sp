@@ -3,6 +3,7 @@ gadres model: differential amplify-phase loop gain
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/nextstage.spice
+.include $ROOT/design/wiring.spice
 
 .param ibias=20u
 
@@ -42,6 +43,11 @@ Xsampler vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb 
 Xota gn gp outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vdd 0 ota_core
 Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+
+* wiring between the blocks, on the sampler's side of the break
+Xwsum topp topn 0 wire_summing
+Xwout outp outn 0 wire_outputs
+Xwboost xp xn yp yn gxp gxn gyp gyn 0 wire_boost
 
 * next stage, sampling in P2
 Vnext vcmi2 0 {vdd/2 - 0.15}

@@ -11,6 +11,7 @@ gadres model: input-referred noise of the amplify phase and of the sampled charg
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/nextstage.spice
+.include $ROOT/design/wiring.spice
 
 * supplies and references
 VSUP vdd 0 {vdd}
@@ -48,6 +49,11 @@ XSAMPLER vinp vinn topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb 
 XOTA topn topp outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vdd 0 ota_core
 XBOOST xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 XCMFB outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+
+* wiring between the blocks
+XWSUM topp topn 0 wire_summing
+XWOUT outp outn 0 wire_outputs
+XWBOOST xp xn yp yn gxp gxn gyp gyn 0 wire_boost
 
 * next stage, sampling in P2
 VCMI2 vcmi2 0 {0.3*vdd}

@@ -2,6 +2,7 @@ gadres model: OTA offset, DC gain and slew rate in its amplify-phase load
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/design/wiring.spice
 
 .csparam vddc={vdd}
 
@@ -25,6 +26,8 @@ Xbias ibias vbp vbn vx vy vbb vcmi vcmref vdd 0 bias
 Xota inp inn outp outn cmc xp xn yp yn gxp gxn gyp gyn vbp vbn vdd 0 ota_core
 Xboost xp xn yp yn gxp gxn gyp gyn vx vy vbb vdd 0 ota_boost
 Xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+Xwout outp outn 0 wire_outputs
+Xwboost xp xn yp yn gxp gxn gyp gyn 0 wire_boost
 
 * input drive
 * The servo holds the output difference at zero at DC, so the input difference it needs there is
@@ -53,7 +56,6 @@ Xnextpn outp ph2 nextp 0 sg13_lv_nmos w=15u l=0.4u ng=3
 Xnextpp outp ph2b nextp vdd sg13_lv_pmos w=25u l=0.4u ng=5
 Xnextcp nextp nexttopp cap_cmim w=25.8u l=25.8u
 Xnexttp nexttopp ph2 vnext 0 sg13_lv_nmos w=5u l=0.3u
-Cwirep outp 0 50f
 
 * amplify-phase load, N side
 Xcfn outn sumn cap_cmim w=25.8u l=25.8u
@@ -64,7 +66,6 @@ Xnextnn outn ph2 nextn 0 sg13_lv_nmos w=15u l=0.4u ng=3
 Xnextnp outn ph2b nextn vdd sg13_lv_pmos w=25u l=0.4u ng=5
 Xnextcn nextn nexttopn cap_cmim w=25.8u l=25.8u
 Xnexttn nexttopn ph2 vnext 0 sg13_lv_nmos w=5u l=0.3u
-Cwiren outn 0 50f
 
 * next stage's own input common mode
 Vnext vnext 0 {vdd/2 - 0.15}

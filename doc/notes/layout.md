@@ -115,6 +115,31 @@ The X nodes pick up most of theirs from their tracks over the TAIL well and the 
 XP and XN there are 3 fF. The input nodes add under 0.02 pF to the 0.35 pF that β = 0.43 allows
 for Cin + Cp.
 
+## The extracted netlist that is simulated
+
+Magic extracts every gate finger as a device of its own, so the core came out of `signoff extract`
+as 219 devices for the 13 of its schematic, and each one is simulated in every stage run.
+`make extract` merges them back. layout/merge_fingers.py takes Magic's netlist and joins the
+fingers that share all four terminals, their length and their finger width into one instance with
+`ng` fingers, whose `w`, `as`, `ad`, `ps` and `pd` are the sums of the fingers' own. The kit's MOS
+subcircuit passes `ng` to the model as its number of fingers and takes the areas as given, so the
+merge changes no device. Dummy fingers with every terminal on one net carry nothing and are
+dropped, and every other element (capacitor units, resistors, the wiring capacitances) passes
+through unchanged. The configurations then point each drawn cell's `extracted` key at
+build/pex/CELL.spice, and signoff's own LVS still runs on the GDS.
+
+The core in layout/magic.toml comes out as 13 devices and its 84 wiring capacitors. Through
+`signoff run` of a copy of signoff/ota_core.toml, once with Magic's netlist and once with the
+merged one, the core's DC gain was 80.312 dB at ss_hot and 90.541 dB at its best corner both
+times, and the spec check took 8 s instead of 15 s. The residue bench at tt (`signoff sim
+signoff/gadres.toml residue --corner tt --samples 0`, on a copy of commit d56461f with the merge)
+took 437 CPU seconds for its runs at tt instead of 625, and every figure agreed within 0.002% of
+full scale and 0.05% of the power.
+
+The sampler and the sub-ADC go through the same merge. The sampler's 262 fingers come back as its
+24 switches and the sub-ADC's 108 (four of them dummies) as its 74 transistors, and the cap_cmim
+units and rhigh segments pass through one by one (the notes on their layouts).
+
 ## Extracted core in the stage
 
 The stage was also run once at tt with the extracted core in place of its schematic. A copy of the
