@@ -92,7 +92,8 @@ def circuit(header, netlist, dac, mask):
     for line in includes[1:]:
         text = text.replace(line + "\n", "", 1)
     text = model_bench.substitute(
-        text, [(".include benches/nextstage.spice\n", f".include {ROOT}/benches/nextstage.spice\n")], LOOP)
+        text, [(".include benches/nextstage.spice\n", f".include {ROOT}/benches/nextstage.spice\n"),
+               (".include $ROOT/design/wiring.spice\n", f".include {ROOT}/design/wiring.spice\n")], LOOP)
 
     for name, on in zip(("eh", "ez", "el"), ENABLES[dac]):
         text = replace_line(text, rf"^V{name} {name} 0 .*$", f"V{name} {name} 0 {{{on}*vdd}}")

@@ -48,6 +48,7 @@ def loop_deck(header, netlist, bias=None):
     replacements += [(line, "") for line in rest]
     replacements += [
         (".include benches/nextstage.spice\n", f".include {ROOT}/benches/nextstage.spice\n"),
+        (".include $ROOT/design/wiring.spice\n", f".include {ROOT}/design/wiring.spice\n"),
         (".param vdd=1.2\n", ""),
         (DIFF_LOOP, DIFF_LOOP + 'echo "figure diff_crossover_hz = $&diff_crossover_hz"\n'),
     ]
