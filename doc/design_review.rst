@@ -8,13 +8,11 @@ by reading (R3-1 to R3-12). The landings of the drawn core and of the model, log
 reviewed on a clean clone with CI run once, the residue waveforms read and copies of the residue
 bench run at conditions the benches did not cover (R4-1 to R4-4), and the plan for the rate modes and
 the drawn sampler and sub-ADC by reading and by working cases through the netlists (R4-5 to
-R4-7 here; the findings on the drawn sampler and sub-ADC come with those blocks). The landing of the
-rate modes was reviewed on a clean clone with CI run once and the residue waveforms read (R5-1 to
-R5-5), and the plan for the 30 MS/s margin and the drawn blocks by working cases through the decks with
-operating-point runs of the switches (P5-1 to P5-4 here; P5-4's wiring cell and P5-5 come with the
-drawn blocks). Each finding below held for
-the architecture as it was then; the table gives the change that answers it and the bench or test that
-shows it. Findings are listed by their identifiers.
+R4-9). The landing of the rate modes was reviewed on a clean clone with CI run once and the residue
+waveforms read (R5-1 to R5-5), and the plan for the 30 MS/s margin and the drawn blocks by working
+cases through the decks with operating-point runs of the switches (P5-1 to P5-5). Each finding below
+held for the architecture as it was then; the table gives the change that answers it and the bench
+or test that shows it. Findings are listed by their identifiers.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +253,33 @@ shows it. Findings are listed by their identifiers.
      - 308 CPU minutes cannot pack into 30 minutes on 8 cores of that speed, and a cut judged to
        0.1 mV could never count, since one bisection step is 0.39 mV.
      - blocks the completion condition
-     - CPU time measured side by side, with at most 10% growth for the rate modes, and each cut
-       judged at its bench's own resolution (0.002% of full scale, 0.5 mV, 0.2°, 0.5 µV).
-     - the CI-time note
+     - CPU time measured side by side, with at most 10% growth for the rate modes and 15% for the
+       drawn sampler and sub-ADC, and each cut judged at its bench's own resolution (0.002% of full
+       scale, 0.5 mV, 0.2°, 0.5 µV).
+       Measured side by side inside ``.ci/run`` on clean clones, the drawn sampler and sub-ADC
+       (commit 1964628) took 5933 CPU seconds against 9075 at d56461f, 35% less, because the merged
+       extraction simulates the core as 13 devices instead of 219.
+     - the CI-time note, with the stage's extracted device count beside each table
+   * - R4-8
+     - Extraction covers only the inside of a drawn cell. The sampler's estimates were the only
+       wiring on the summing nodes (15 fF) and the outputs (30 fF), and design/gadres.spice had none
+       between blocks, so drawing the sampler would have dropped them.
+     - minor: optimistic figures
+     - Every estimate on a net between blocks sits in one wiring cell, design/wiring.spice (11 fF on
+       each summing node, 38 fF on each output, the boost ports, the clock lines, strobe and clear),
+       which design/gadres.spice instantiates. The drawn blocks lost their own estimates, and the
+       blocks still on schematic lost those on nets that leave them.
+     - every stage row, judged with the sampler, sub-ADC and core extracted; the wiring note
+   * - R4-9
+     - comparator_high and comparator_low state their thresholds on schematic, and gadres.toml gives
+       a cell one netlist, so once the sub-ADC is drawn no configuration judges them on schematic.
+     - minor: a row judged harder than written
+     - CI judges both on the extracted sub-ADC, and the datasheet says so.
+       ``make comparator-schematic`` runs the 30-sample comparator bench once on the schematic,
+       outside CI. On commit 1964628 the extraction read −15.4 to +12.4 mV and −18.9 to +17.0 mV,
+       the schematic −18.2 to +22.3 mV and −18.9 to +16.3 mV, so here the schematic is the closer
+       of the two to ±50 mV.
+     - ``make comparator-schematic``, recorded in the datasheet
    * - R5-1
      - The residue at 30 MS/s with IBIAS 27 µA (10% low) at ss_hot read 0.18% against 0.140% at
        30 µA, where the 20 MS/s mode keeps 0.044% with its current 10% low. The fastest mode had no
@@ -332,11 +354,27 @@ shows it. Findings are listed by their identifiers.
        columns stay, with their error split into its causes.
      - ``make settling-sweep``; a test of the generator on synthetic waveforms
    * - P5-4
-     - The model bench ran its decks at 20 MS/s and 20 µA whatever a row set, so a 30 MS/s model row
-       would be judged at 20 MS/s. (The wiring estimates between blocks come with the drawn sampler.)
-     - a row judged at the wrong rate
-     - The model bench applies the row's fs, tamp and ibias to every deck that depends on them, with
-       IBIAS at 1 µA per MS/s unless set, checks that the stage deck ran at them, and fails on any
-       setting it does not apply.
-     - rows ``model_agreement_ss_hot`` and ``model_agreement_ss_hot_30msps``; tests of the model
-       bench's settings
+     - The loop, noise, ota_ac and tracking decks and the model's block decks wire the blocks
+       themselves and never include design/gadres.spice, so wiring estimates placed only there would
+       not reach boost_phase_margin, noise, tracking_tau or the model's β·GBW. The model bench also
+       ran its decks at 20 MS/s and 20 µA whatever a row set, so a 30 MS/s model row would be judged
+       at 20 MS/s.
+     - optimistic rows; a row judged at the wrong rate
+     - Each of those decks includes the wiring cell and instantiates the parts on the nets that it
+       joins, and a pytest fails where a deck joins two blocks without them. The model bench applies
+       the row's fs, tamp and ibias to every deck that depends on them, with IBIAS at 1 µA per MS/s
+       unless set, checks that the stage deck ran at them, and fails on any setting it does not
+       apply.
+     - tests/test_wiring.py; rows ``model_agreement_ss_hot`` and ``model_agreement_ss_hot_30msps``;
+       tests of the model bench's settings
+   * - P5-5
+     - An extracted device costs about 0.17 to 0.19 CPU s in every residue run, and drawn finger by
+       finger the sampler would have gone from 24 to about 150 devices.
+     - breaks the CPU caps and the 30-minute aim
+     - Every drawn block is simulated as Magic's netlist with each device's fingers merged into the
+       one instance of its schematic (layout/merge_fingers.py), summing widths and junction areas.
+       The core, the sampler and the sub-ADC extract to 219, 262 and 108 MOS fingers and are
+       simulated as 13, 24 and 74 devices, as many as their schematics have.
+       The stage runs 313 transistors instead of 519 and 660 wiring capacitors instead of 126, and
+       a residue run takes 55 CPU seconds on average against 86 (2595 and 4026 over 47 runs).
+     - the CI-time note; tests/test_merge_fingers.py

@@ -142,7 +142,7 @@ def write_report(results, failures, corners, command, out, plot, state):
         "",
         "The bench current IBIAS is swept, which scales every current of the stage, the OTA tail among",
         "them. At each point the model bench's block simulations give GBW, SR and β, and a settling run",
-        "of the whole stage on transistors (OTA core extracted) times a full-scale step: the output",
+        "of the whole stage on transistors (drawn blocks extracted) times a full-scale step: the output",
         "leaves the P1 reset for ±0.4 V, and the settling time is counted from P2 rising at the bench",
         "until the output stays within 0.073% of the step. The amplify phase lasts 38 ns here",
         "(12.5 MS/s), so the settled value is read well after the last time constant. Of the four",

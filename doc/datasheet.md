@@ -6,9 +6,11 @@ in the amplify phase it flips Cf around a gain-boosted folded-cascode OTA while 
 or VREFN as the two comparators decide. The output is 2·Vin − D·Vref with D = DH + DL − 1.
 
 The stage converts from 10 to 30 MS/s with IBIAS at 1 µA per MS/s, which every current of the stage
-follows, and its residue is read at 0.8 of the half period. The OTA core is drawn, and every stage
-figure below is taken with its capacitance extraction inside the stage. The other blocks are simulated from their schematics, with junction areas from the kit's
-device cards and estimated wire loads. The model rows come from the real-number model, whose
+follows, and its residue is read at 0.8 of the half period. The OTA core, the sampler and the
+sub-ADC are drawn, and every stage figure below is taken with their capacitance extraction inside the
+stage. The boost amplifiers, the CMFB, the bias generator and the logic are simulated from their
+schematics, with junction areas from the kit's device cards, and the wires between blocks are
+estimated from the floorplan in one wiring cell. The model rows come from the real-number model, whose
 parameters are simulated on the same netlists, and the logic rows from the correction RTL in Icarus and
 its routed layout. The source column says which applies.
 
@@ -59,37 +61,41 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0035% | 0.020% (ss_hot) | extracted core, rest schematic |
-| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.044% | tt only | extracted core, rest schematic |
-| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.0099%, met | 0.074% (ss_hot), met at every corner | extracted core, rest schematic |
-| the same with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_30msps_bias_low, residue_30msps_bias_high, own rows) | ≤ 0.15% of FS | | 0.085% (27 µA, ss_hot), 0.0059% (33 µA, ff_cold) | extracted core, rest schematic |
-| residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | 0.0066% | 0.008% (ff_hot) | extracted core, rest schematic |
-| residue error at 20 MS/s with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.023% (18 µA, ss_hot), 0.0094% (22 µA, ff_cold) | extracted core, rest schematic |
+| residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0060% | 0.021% (ss_hot) | drawn blocks extracted, rest schematic |
+| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.044% | tt only | drawn blocks extracted, rest schematic |
+| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.012%, met | 0.0745% (ss_hot), met at every corner | drawn blocks extracted, rest schematic |
+| the same with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_30msps_bias_low, residue_30msps_bias_high, own rows) | ≤ 0.15% of FS | | 0.088% (27 µA, ss_hot), 0.0096% (33 µA, ff_cold) | drawn blocks extracted, rest schematic |
+| residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | 0.0079% | 0.0091% (ff_hot) | drawn blocks extracted, rest schematic |
+| residue error at 20 MS/s with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.027% (18 µA, ss_hot), 0.012% (22 µA, ff_cold) | drawn blocks extracted, rest schematic |
 | open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | extracted core, rest schematic |
+| the same in signoff/ota_core.toml at tt, ss_hot and ff_cold (core_dc_gain, own row) | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | extracted core, rest schematic |
 | open-loop DC gain at VCM ± 0.2 V, 20 µA | budget 66 dB | 84.6 dB | 77.0 dB (ss_hot) | extracted core, rest schematic |
 | the same at 30 µA (ss_cold, ss_hot) and at 10 µA (ss_cold) (swing_gain_30ua, swing_gain_10ua, own rows) | ≥ 66 dB | | 71.8 dB (ss_hot) at 30 µA, 86.3 dB at 10 µA | extracted core, rest schematic |
-| phase margin, amplify-phase loop (phase_margin) | ≥ 60° | 85.3° | 84.1° (ff_cold) | extracted core, rest schematic |
-| phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | 81.1° | 80.0° (ss_cold) | extracted core, rest schematic |
-| phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | 76.9° | 73.1° (ff_cold) | extracted core, rest schematic |
-| the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | 83.9°, 80.4°, 68.5° (ff_cold) | extracted core, rest schematic |
-| the three margins at 30 µA and ff_cold (own rows) | ≥ 60° | | 84.2°, 80.7°, 71.7° | extracted core, rest schematic |
-| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | 135.9 µV | 144.7 µV (ff_cold, ff_hot) | extracted core, rest schematic |
-| +Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_high) | ±50 mV | −18.4 to +19.7 mV | tt only | schematic |
-| −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | −16.6 to +16.5 mV | tt only | schematic |
-| both threshold errors of the sub-ADC alone at each corner (subadc_threshold_high, subadc_threshold_low, own rows) | ±50 mV | −0.2 mV, +0.2 mV | −4.1 mV, +4.1 mV (ss_cold) | schematic |
-| both threshold errors inside the stage (own rows) | ±50 mV | ±0.6 mV | ±1.8 mV (ss_cold, ff_cold) | extracted core, rest schematic |
-| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −19.7 to +17.5 mV, −16.0 to +14.5 mV | tt only | extracted core, rest schematic |
-| power at 20 MS/s (power) | ≤ 1.5 mW | 1.34 mW | tt only | extracted core, rest schematic |
-| power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.69 and 1.98 mW | tt only | extracted core, rest schematic |
-| tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.852 ns | 1.20 ns (ss_hot) | schematic |
-| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 105 ps | 67 ps (ff_cold) | extracted core, rest schematic |
-| output where PH2 closes the loop, 20 MS/s | | 27 mV | 35 mV (ss_cold) | extracted core, rest schematic |
-| the next stage's switches closing against PH2, 20 MS/s | | −56 ps | −85 ps (ss_cold) | extracted core, rest schematic |
-| reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | extracted core, rest schematic |
-| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.011% | tt only | model, against extracted core and schematics |
-| the same at ss_hot, at 20 MS/s and at 30 MS/s with 30 µA, read 13.3 ns into P2 (model_agreement_ss_hot, model_agreement_ss_hot_30msps, own rows) | ≤ 0.05% of FS | | 0.0083% and 0.015% | model, against extracted core and schematics |
-| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | 0.0075% | tt only | model |
-| slew rate of the OTA in its load from the model bench's block run (model_slew_rate, own row) | ≥ 122.2 V/µs | 143 V/µs | tt only | extracted core, rest schematic |
+| phase margin, amplify-phase loop (phase_margin) | ≥ 60° | 86.6° | 85.5° (ff_cold) | extracted core and sampler, rest schematic |
+| phase margin, CM loop, worse of P1 and P2 (cm_phase_margin) | ≥ 60° | 81.2° | 79.9° (ss_cold) | extracted core and sampler, rest schematic |
+| phase margin, worst of four boost loops (boost_phase_margin) | ≥ 60° | 78.4° | 71.6° (ff_cold) | extracted core and sampler, rest schematic |
+| the three margins in each of 30 mismatch runs at ff_cold and ss_hot (own rows) | ≥ 60° | | 85.4°, 80.5°, 66.8° (ff_cold) | extracted core and sampler, rest schematic |
+| the three margins at 30 µA and ff_cold (own rows) | ≥ 60° | | 85.6°, 80.9°, 68.8° | extracted core and sampler, rest schematic |
+| input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise (noise) | ≤ 150 µV rms | 135.4 µV | 143.5 µV (ff_cold, ff_hot) | extracted core and sampler, rest schematic |
+| +Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_high) | ±50 mV | −15.4 to +12.4 mV | tt only | extracted sub-ADC (stated on schematic, see below) |
+| −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | −18.9 to +17.0 mV | tt only | extracted sub-ADC (stated on schematic, see below) |
+| both threshold errors of the sub-ADC alone at each corner (subadc_threshold_high, subadc_threshold_low, own rows) | ±50 mV | −1.0 mV, +0.2 mV | −4.1 mV, +3.7 mV (ss_cold) | extracted sub-ADC |
+| the same, held to the 5 mV systematic budget at tt, ss_cold, ss_hot and ff_cold (drawn_threshold_high, drawn_threshold_low, own rows of signoff/subadc.toml) | ±5 mV | −1.0 mV, +0.2 mV | −4.1 mV, +3.7 mV (ss_cold) | extracted sub-ADC |
+| comparator decision 5 mV past its threshold, from the strobe (drawn_decision_time, own row of signoff/subadc.toml) | ≤ 1.5 ns | 0.74 ns | 1.24 ns (ss_hot) | extracted sub-ADC |
+| both threshold errors inside the stage (own rows) | ±50 mV | −0.2 mV, −0.2 mV | −2.1 mV, +1.8 mV (ss_cold) | drawn blocks extracted, rest schematic |
+| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −18.3 to +14.0 mV, −12.8 to +14.4 mV | tt only | drawn blocks extracted, rest schematic |
+| Cs/Cf of the drawn array, read as charge into the held summing nodes, the worse side (cs_cf_ratio, own row of signoff/sampler.toml) | ≤ 0.02% | 0.0016% | 0.0019% (ff_cold) | extracted sampler |
+| power at 20 MS/s (power) | ≤ 1.5 mW | 1.34 mW | tt only | drawn blocks extracted, rest schematic |
+| power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.70 and 1.99 mW | tt only | drawn blocks extracted, rest schematic |
+| tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.862 ns | 1.21 ns (ss_hot) | extracted sampler, rest schematic |
+| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 116 ps | 73 ps (ff_cold) | drawn blocks extracted, rest schematic |
+| output where PH2 closes the loop, 20 MS/s | | 28 mV | 34 mV (ss_cold) | drawn blocks extracted, rest schematic |
+| the next stage's switches closing against PH2, 20 MS/s | | −59 ps | −86 ps (ss_hot) | drawn blocks extracted, rest schematic |
+| reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | drawn blocks extracted, rest schematic |
+| model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.013% | tt only | model, against drawn blocks extracted, rest schematic |
+| the same at ss_hot, at 20 MS/s and at 30 MS/s with 30 µA, read 13.3 ns into P2 (model_agreement_ss_hot, model_agreement_ss_hot_30msps, own rows) | ≤ 0.05% of FS | | 0.012% and 0.016% | model, against drawn blocks extracted, rest schematic |
+| the model's own residue error, 20 ns into P2 (model_residue, own row) | ≤ 0.15% of FS | 0.0076% | tt only | model |
+| slew rate of the OTA in its load from the model bench's block run (model_slew_rate, own row) | ≥ 122.2 V/µs | 145 V/µs | tt only | extracted core, rest schematic |
 | correction logic around the pipeline model, failed checks (logic_bench) | 0 | 0 | no corner | RTL in Icarus |
 | outputs unknown after reset (logic_reset) | 0 | 0 | no corner | RTL in Icarus |
 | setup slack of the routed logic, slow and fast, 5% derate (logic_setup_slack) | ≥ 0 ns | | 37.2 ns (slow) | routed layout, stock OpenROAD flow |
@@ -98,8 +104,9 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 | routed logic against its final netlist, the kit's KLayout LVS deck (logic_lvs_deck, own row) | 0 mismatches | | 0 | routed layout |
 | 10-bit pipeline SNDR, this stage's model first, ideal back end (pipeline_sndr, stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
 
-Every figure in the table comes from `signoff run signoff/gadres.toml` inside `.ci/run` on a clean clone of
-commit 018c9ec (CI=true, an empty HOME and the distribution's python3 first on PATH; SIGNOFF PASS). The
+Every figure in the table comes from `signoff run` of signoff/gadres.toml, signoff/ota_core.toml,
+signoff/sampler.toml and signoff/subadc.toml inside `.ci/run` on a clean clone of commit 1964628 (CI=true, an empty HOME and the
+distribution's python3 first on PATH; SIGNOFF PASS on all four configurations). The
 gain at VCM ± 0.2 V at 20 µA, the output where PH2 closes (`excursion_mv`), the next stage's lag
 (`nextstage_lag_ps`) and the reference drop are figures that the ota_ac and residue benches print
 beside their rows, taken from the logs of the same run. The next stage's switches are driven by a
@@ -116,7 +123,12 @@ stage gain of two. The two add in power. The kit's rppd resistor was checked to 
 
 The comparator thresholds are the mean plus and minus three sample sigmas of 30 mismatch runs at tt,
 found by a binary search of the input, once on the sub-ADC alone and once inside the running stage,
-where the strobe and the reference taps behave as in use.
+where the strobe and the reference taps behave as in use. comparator_high and comparator_low state
+their thresholds on schematic. Since the sub-ADC is drawn, CI judges them on its extraction, and
+`make comparator-schematic` runs the same 30 samples once on the schematic, outside CI. On commit 1964628 it gave −18.2 to +22.3 mV for the +Vref/4 threshold and −18.9 to +16.3 mV for
+the −Vref/4 threshold, against −15.4 to +12.4 and −18.9 to +17.0 mV on the extraction, so the
+schematic is the closer of the two to ±50 mV here (27.7 mV of margin against 31.1 mV). The
+schematic has no wiring inside the sub-ADC since its estimates moved to the extraction.
 
 ## Rate modes
 
@@ -129,12 +141,12 @@ has the design).
 |---|---|---|---|
 | IBIAS | 10 µA | 20 µA | 30 µA |
 | read after P2 rises | 40 ns | 20 ns | 13.3 ns |
-| worst residue error, nominal IBIAS | 0.008% (ff_hot, of tt, ss_cold and ff_hot) | 0.020% (ss_hot) | 0.074% (ss_hot) |
-| worst residue error, IBIAS 10% low at ss_hot | | 0.023% | 0.085% |
-| worst residue error, IBIAS 10% high at ff_cold | | 0.0094% | 0.0059% |
-| model against transistors at ss_hot | | 0.0083% | 0.015% |
-| power at tt | 0.69 mW | 1.34 mW | 1.98 mW |
-| energy per conversion at tt | 69 pJ | 67 pJ | 66 pJ |
+| worst residue error, nominal IBIAS | 0.0091% (ff_hot, of tt, ss_cold and ff_hot) | 0.021% (ss_hot) | 0.0745% (ss_hot) |
+| worst residue error, IBIAS 10% low at ss_hot | | 0.027% | 0.088% |
+| worst residue error, IBIAS 10% high at ff_cold | | 0.012% | 0.0096% |
+| model against transistors at ss_hot | | 0.012% | 0.016% |
+| power at tt | 0.70 mW | 1.34 mW | 1.99 mW |
+| energy per conversion at tt | 70 pJ | 67 pJ | 66 pJ |
 
 Every residue figure is in % of full scale, limit 0.15%. The power limit at 20 MS/s, 1.5 mW, is 75 pJ
 a conversion, and the own power rows hold 10 and 30 MS/s to the same energy. At 10 MS/s the stage
@@ -152,11 +164,11 @@ an offset. Over the 30 mismatch runs at tt of the run named under Performance:
 
 | figure | mean | 3σ | range of mean ± 3σ |
 |---|---|---|---|
-| output offset | +0.23 mV | 5.3 mV | −5.0 to +5.5 mV |
-| the same, referred to the stage input | +0.12 mV | 2.6 mV | −2.5 to +2.8 mV |
-| gain error | +0.003% | 0.027% | −0.024 to +0.030% |
-| worst residue error with the offset removed | 0.015% of FS | 0.029% of FS | up to 0.044% of FS |
-| worst residue error with the offset in | 0.20% of FS | 0.34% of FS | up to 0.55% of FS |
+| output offset | −0.20 mV | 5.9 mV | −6.1 to +5.7 mV |
+| the same, referred to the stage input | −0.10 mV | 3.0 mV | −3.1 to +2.9 mV |
+| gain error | +0.002% | 0.024% | −0.022 to +0.026% |
+| worst residue error with the offset removed | 0.013% of FS | 0.031% of FS | up to 0.044% of FS |
+| worst residue error with the offset in | 0.20% of FS | 0.48% of FS | up to 0.68% of FS |
 
 Nearly all of the mismatch error is offset. The input pair, the folding sinks and their CMC share
 contribute about equally, and the boost amplifiers and loads the rest (the offset-budget note has the
@@ -174,7 +186,7 @@ converter's offset is a system figure.
 | OTA core | 0.87 |
 | boost amplifiers | 0.24 |
 | bias | 0.06 |
-| logic, clock drivers, sub-ADC and references | about 0.16 |
+| logic, clock drivers, sub-ADC and references | about 0.17 |
 
 The whole-stage figure comes from the residue bench and the OTA, boost and bias figures from the
 ota_ac bench at tt, both in the run named under Performance. The logic figure is the difference, an
@@ -204,28 +216,28 @@ apply.
 
 | parameter | block simulation | tt, 20 MS/s | ss_hot, 20 MS/s | ss_hot, 30 MS/s |
 |---|---|---|---|---|
-| GBW | 1/(β·τ), τ from a 10 mV step of the amplify-phase loop, timed from 10% to 1% of the step | 1510 Mrad/s | 1142 Mrad/s | 1448 Mrad/s |
-| the same from the loop's crossover, ωc/β (printed, not used) | loop gain of the amplify-phase loop, β from the loop gain over the OTA gain at 1 MHz | 1363 Mrad/s | 1127 Mrad/s | 1558 Mrad/s |
-| SR | OTA in its amplify-phase load, input swung through ±0.4 V | 143 V/µs | 149 V/µs | 253 V/µs |
+| GBW | 1/(β·τ), τ from a 10 mV step of the amplify-phase loop, timed from 10% to 1% of the step | 1447 Mrad/s | 1102 Mrad/s | 1403 Mrad/s |
+| the same from the loop's crossover, ωc/β (printed, not used) | loop gain of the amplify-phase loop, β from the loop gain over the OTA gain at 1 MHz | 1353 Mrad/s | 1120 Mrad/s | 1553 Mrad/s |
+| SR | OTA in its amplify-phase load, input swung through ±0.4 V | 145 V/µs | 151 V/µs | 264 V/µs |
 | A0 | OTA with its CMFB and amplify-phase load, at 1 Hz | 85.7 dB | 80.3 dB | 76.5 dB |
-| β | as for the crossover | 0.383 | 0.393 | 0.389 |
+| β | as for the crossover | 0.389 | 0.399 | 0.395 |
 | offset | OTA held at zero output by a servo | 0 (below 1 µV at nominal) | 0 | 0 |
-| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | 106 µV rms | 120 µV rms | 127 µV rms |
-| comparator threshold errors | sub-ADC alone, bisection | −0.2, +0.2 mV | −2.5, +2.5 mV | −2.1, +2.1 mV |
-| PH2_DELAY, RELEASE_DELAY | clock deck: logic with the sampler and CMFB as load, P2 to PH2 rising and to RESET falling | 0.30, 0.41 ns | 0.44, 0.61 ns | 0.44, 0.61 ns |
+| noise | amplify-phase part of the noise bench, referred to the input (the model adds kT/C itself) | 106 µV rms | 121 µV rms | 129 µV rms |
+| comparator threshold errors | sub-ADC alone, bisection | −1.0, +0.2 mV | −2.9, +2.1 mV | −2.9, +2.1 mV |
+| PH2_DELAY, RELEASE_DELAY | clock deck: logic with the sampler and CMFB as load, P2 to PH2 rising and to RESET falling | 0.30, 0.41 ns | 0.45, 0.61 ns | 0.45, 0.61 ns |
 
 | figure | tt, 20 MS/s | ss_hot, 20 MS/s | ss_hot, 30 MS/s |
 |---|---|---|---|
-| model against transistors (limit 0.05%) | 0.011% | 0.0083% | 0.015% |
-| model's own residue error | 0.0075% | 0.021% | 0.059% |
-| transistors' residue error | 0.0035% | 0.020% | 0.074% |
+| model against transistors (limit 0.05%) | 0.013% | 0.012% | 0.016% |
+| model's own residue error | 0.0076% | 0.022% | 0.063% |
+| transistors' residue error | 0.0060% | 0.021% | 0.0745% |
 
 The crossover overstates the loop's speed where the switches in series with Cs and the next stage's
 capacitors add lead, and understates it at tt, so the model takes GBW from the step. With GBW = ωc/β
 and no clock delays the model read 0.075% off the transistors at 30 MS/s and ss_hot (the model note).
 With its noise on (kT/C of Cs and Cf and the amplify-phase noise), a 10-bit pipeline with this
 stage's model first and an ideal back end reaches 60.5 dB SNDR at tt on a coherent sine of 0.39 V
-amplitude, 1031 cycles in 4096 points (60.3 and 60.0 dB at ss_hot at 20 and 30 MS/s).
+amplitude, 1031 cycles in 4096 points (60.3 and 59.9 dB at ss_hot at 20 and 30 MS/s).
 
 With the PMOS load replica of the bias generator drawn at twice its width, every current mirrored
 from it halves, the OTA tail among them. The core drawn for 30 MS/s still settles at tt with half its
@@ -265,31 +277,32 @@ netlist, which reports 0 mismatches. The row logic_lvs stays on the pending list
 ## Settling sweep
 
 `make settling-sweep` sweeps IBIAS from 12 to 30 µA at tt and ss_hot on the whole stage, with the
-drawn core extracted (run at commit f6e58e2, the design of this datasheet). At each point the model
-bench's block simulations give GBW, SR and β, the loop bench gives its crossover, and a settling run
-times a full-scale step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has the tables
-that the command wrote, and doc/notes/settling-sweep.md the method.
+drawn blocks extracted (run at commit 0883128, the design of this datasheet). At each point the
+model bench's block simulations give GBW, SR and β, the loop bench gives its crossover, and a
+settling run times a full-scale step (0 to ±0.4 V) to 0.073% of the step. doc/settling-sweep.md has
+the tables that the command wrote, and doc/notes/settling-sweep.md the method.
 
 The sweep also reads the stage's own waveform: the delay from P2 to PH2 closing, the output where PH2
 closes, the slew rate and the time constant of the tail fitted after 6 ns. A prediction from those
 with the revised model's rule for the end of slewing, where the exponential's slope has fallen to
-SR, lies within −2.7% to +1.4% of the measured time at tt and −1.2% to +1.1% at ss_hot, over the
-whole sweep. The predictions from the block figures alone miss by more, by +12 to +25% at tt and by
-−6 to +17% at ss_hot for the revised model. The report splits that error into its causes. They count
-the settling from P2 rather than from PH2, and they count n = ln(1/ε) time constants from the end of
-slewing where the band lies fewer of them away. They also take the block deck's slew rate, which is
-higher than the stage's own (the stage slews into about 3 pF a side), and 1/(2π·fc) in place of the
-tail's τ. At tt the tail is 18 to 21% faster than the crossover suggests, and at 30 µA and ss_hot it
-is 2.5% slower, because the switches in series with Cs and the next stage's capacitors add lead at the
-crossover but load in a decaying tail (the note on the settling tail at 30 MS/s).
+SR, lies within −1.5% to +2.0% of the measured time at tt and −0.1% to +2.3% at ss_hot, over the
+whole sweep. The predictions from the block figures alone miss by more, by +9.8 to +21.2% at tt and
+by −7.1 to +13.9% at ss_hot for the revised model. The report splits that error into its causes.
+They count the settling from P2 rather than from PH2, and they count n = ln(1/ε) time constants from
+the end of slewing where the band lies fewer of them away. They also take the block deck's slew
+rate, which is higher than the stage's own (the stage slews into about 3 pF a side), and
+1/(2π·fc) in place of the tail's τ. At tt the tail is 14 to 16% faster than the crossover suggests,
+and at 30 µA and ss_hot it is 5% slower, because the switches in series with Cs and the next stage's
+capacitors add lead at the crossover but load in a decaying tail (the note on the settling tail at
+30 MS/s).
 
 | IBIAS | tt, measured | tt, predicted from the waveform | ss_hot, measured | ss_hot, predicted from the waveform | revised model from block figures, tt / ss_hot |
 |---|---|---|---|---|---|
-| 12 µA | 17.85 ns | 18.10 ns (+1.4%) | 22.52 ns | 22.25 ns (−1.2%) | +25.2% / +17.3% |
-| 16 µA | 14.38 ns | 14.42 ns (+0.2%) | 18.32 ns | 18.17 ns (−0.9%) | +22.5% / +11.5% |
-| 20 µA | 12.31 ns | 12.20 ns (−0.9%) | 15.87 ns | 15.78 ns (−0.6%) | +19.7% / +5.6% |
-| 24 µA | 10.93 ns | 10.72 ns (−1.9%) | 14.26 ns | 14.26 ns (−0.1%) | +16.8% / −0.0% |
-| 30 µA | 9.57 ns | 9.30 ns (−2.7%) | 12.70 ns | 12.85 ns (+1.1%) | +11.9% / −6.1% |
+| 12 µA | 18.30 ns | 18.67 ns (+2.0%) | 22.96 ns | 22.93 ns (−0.1%) | +21.2% / +13.9% |
+| 16 µA | 14.74 ns | 14.99 ns (+1.7%) | 18.63 ns | 18.65 ns (+0.1%) | +18.6% / +8.5% |
+| 20 µA | 12.56 ns | 12.67 ns (+0.9%) | 16.05 ns | 16.13 ns (+0.5%) | +16.2% / +3.3% |
+| 24 µA | 11.11 ns | 11.06 ns (−0.4%) | 14.35 ns | 14.50 ns (+1.1%) | +13.8% / −1.7% |
+| 30 µA | 9.66 ns | 9.51 ns (−1.5%) | 12.69 ns | 12.98 ns (+2.3%) | +9.8% / −7.1% |
 
 The times run from P2 rising at the bench to the last time outside 0.073% of the step, and the
 report has every point of the sweep.
@@ -307,10 +320,45 @@ rows for LU.a. The core is clean in the kit's KLayout DRC
 deck and matches its schematic in LVS (`signoff run signoff/ota_core.toml`), and our own script
 (`make layout-rules`) measures LU.b and the wide-metal spacing rules again. Extraction is
 capacitance only. It puts 110 and 109 fF of wiring on the X folding nodes, 38 and 37 fF on the Y nodes,
-46 and 46 fF on the outputs and 35 and 29 fF on the inputs, with 219 devices (the extracted netlist
+46 and 46 fF on the outputs and 35 and 29 fF on the inputs, with 219 fingers (the extracted netlist
 of the stage in the run named under Performance).
 
 ![OTA core layout](img/ota_core_layout.png)
+
+The sampler is drawn by layout/sampler.py in 118 × 190 µm. Its sixteen 250 fF cap_cmim units fill
+the 4 × 4 middle of a 6 × 6 array inside a ring of dummies with their plates tied. Each side holds
+two opposite 2 × 2 blocks, N mirroring P, and each of Cs P, Cf P, Cs N and Cf N has one unit in every
+row and column, so a gradient along x or y cancels in Cs/Cf and between the sides, and both sides
+meet the dummy ring on as many edges. The top plates are collected on TopMetal2 spines north of the
+array towards the top-plate, reset and feedback switches, and the bottom-plate switches form a bank
+south of it. The extraction keeps every unit as its own cap_cmim with no m=, and puts 39.6 and
+40.1 fF from TOPP and TOPN to VSS, 11.4 fF between them and 9.4 fF from each to its own bottom
+plates (the sampler layout note). Cs/Cf of the extracted array, read as charge into the held summing
+nodes, is 0.0016% from one at tt and 0.0019% at ff_cold (row cs_cf_ratio of signoff/sampler.toml,
+limit 0.02%).
+
+![sampler layout](img/sampler_layout.png)
+
+The sub-ADC is drawn by layout/subadc.py in 113 × 79 µm. Each comparator is one slice with its
+decision latch, and the low comparator's slice mirrors the high one's. The input and reference pairs
+are split into two-finger units placed symmetrically about the slice's axis with a dummy at each end,
+and the latch and output branches face each other. The eight rhigh segments of the ladder are
+interdigitated with a dummy at each end, and the taps reach each slice only on its reference lanes,
+clear of the strobe and latch nodes. Both nets of every mirror pair carry the same metal and
+crossings: P and Q carry 10.7 fF of wiring each and A and B 8.4 fF (the sub-ADC layout note, which
+has the two design failures that set this drawing). Alone and without mismatch, the extracted
+sub-ADC's thresholds lie within 4.1 mV of nominal and it decides 5 mV past a threshold in
+at most 1.24 ns (ss_hot), both figures over tt, ss_cold, ss_hot and ff_cold in the rows of
+signoff/subadc.toml.
+
+![sub-ADC layout](img/subadc_layout.png)
+
+Magic extracts every gate finger as a device. `make extract` merges each device's fingers back into
+the one instance of its schematic, so the stage simulates 13 devices of the core, 24 switches and 16
+units of the sampler and 74 transistors, 8 ladder segments and 3 capacitors of the sub-ADC. The
+sampler and the sub-ADC are clean in the kit's DRC deck and match in LVS (`signoff run
+signoff/sampler.toml`, `signoff run signoff/subadc.toml`), and `make layout-rules` measures LU.b and
+the wide-metal rules on all three blocks.
 
 ## Sizing
 
@@ -352,4 +400,4 @@ first two after the wake-up are full-scale jumps in both directions. The inputs 
 ![settling after full-scale jumps at tt](img/residue_settling.png)
 
 The plots were made by `make plots` (doc/plots.py) from `make sim`, the residue bench at tt, on
-commit 018c9ec.
+commit 1964628.

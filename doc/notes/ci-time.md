@@ -232,3 +232,61 @@ carries it. Two cuts were tried:
 
 The threshold bench's first step went from 0.1 to 0.02 ns to get past a failed first point (the
 bench's own comment). At tt that moved a run from 67.4 to 67.8 s, within the spread.
+
+### With the drawn sampler and sub-ADC
+
+This step adds the sampler and the sub-ADC as drawn blocks, extracted in every stage run, and two
+configurations of kind analog: signoff/sampler.toml (DRC, LVS, three runs of the Cs/Cf bench and
+one LVS fault) and signoff/subadc.toml (DRC, LVS, four comparator runs and one LVS fault). The
+circuit fault on the sub-ADC's schematic (swapped_high_taps, five comparator runs) gave way to one
+on the boost amplifiers (boost_compensation_on_mirror, one loop run at ff_cold). Every drawn block
+is now simulated with each device's fingers merged into the one instance of its schematic
+(layout/merge_fingers.py, the layout note), which takes the core from 219 devices to 13.
+
+The three commits were measured one after the other on this machine, each on a clean clone inside
+`.ci/run` with CI=true and an empty HOME:
+
+    env -i HOME=$(mktemp -d) PATH=/usr/bin:/usr/local/bin:/bin PDK_ROOT=/opt/pdk \
+      FLOW_HOME=/opt/orfs/flow PYTHON_EXE=/opt/eda/bin/python3 CI=true \
+      /usr/bin/python3 doc/cpu_by_bench.py --table cpu.md -- bash .ci/run
+
+The `.ci/run` of 95d9181 installs its packages with pip outside a virtual environment, which the
+distribution's python3 refuses, so that clone ran with the Python 3.13.0 of /root/.pyenv first on
+PATH. All three ended SIGNOFF PASS on every configuration, in 1114 s (95d9181), 1297 s (d56461f)
+and 847 s (1964628) of wall time. In CPU seconds:
+
+| bench | 95d9181 | d56461f | 1964628 | runs |
+|---|---:|---:|---:|---|
+| residue | 3317 | 4026 | 2595 | 45, 47, 47 |
+| threshold | 1943 | 2421 | 1565 | 35, 35, 35 |
+| loop | 1185 | 1313 | 640 | 66, 66, 66 |
+| comparator (both configurations) | 319 | 412 | 466 | 30, 35, 39 |
+| model | 97 | 389 | 253 | 1, 3, 3 |
+| ota_ac (both configurations) | 101 | 101 | 42 | 11, 11, 11 |
+| flow | 76 | 90 | 70 | 1, 1, 1 |
+| noise | 21 | 20 | 9 | 5, 5, 5 |
+| sampler | | | 11 | 3 |
+| tracking | 6 | 7 | 7 | 5, 5, 5 |
+| logic and unmapped | 2 | 2 | 2 | |
+| faults | 493 | 284 | 163 | 5, 5, 7 |
+| benches and faults | 7560 | 9065 | 5823 | |
+| against 95d9181 | | +19.9% | −23.0% | |
+| against d56461f | | | −35.8% | |
+
+The devices that the stage simulates in a residue run (its cells.spice, with the hierarchy
+expanded) are:
+
+| | d56461f | 1964628 |
+|---|---:|---:|
+| core | 219 transistors, one a finger (Magic) | 13 transistors (219 fingers merged) |
+| sampler | 24 transistors, 16 capacitor units (schematic) | 24 transistors, 16 units (262 fingers and 36 units with the dummies in Magic's netlist) |
+| sub-ADC | 74 transistors, 8 resistors, 3 capacitors (schematic) | the same (108 fingers with 4 dummies and 10 resistors with 2 dummies in Magic's netlist) |
+| whole stage | 519 transistors, 47 passive devices, 126 wiring capacitors | 313 transistors, 47 passive devices, 660 wiring capacitors |
+
+The step was allowed 15% over d56461f. It costs 35.8% less, because the merge takes 206
+transistors out of every stage run, and the 534 added wiring capacitors cost little beside them. A
+residue run takes 55 CPU seconds on average against 86, and a loop run 10 against 20. The 30 MS/s
+step had stood at +16.9% over 95d9181 against its 10% (018c9ec, above), and in this measurement
+d56461f stood at +19.9%. The current design is 23.0% under 95d9181, so that growth is gone and its
+pending row was taken off the list. The faults row of 95d9181 holds swapped_high_taps at 317 s, since
+it then ran the 30 mismatch samples of comparator_high.

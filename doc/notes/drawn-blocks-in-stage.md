@@ -31,7 +31,9 @@ drawn_threshold_low of signoff/subadc.toml hold at tt, ss_hot and ff_cold.
 
 comparator_high and comparator_low state the thresholds on schematic, and gadres.toml gives the
 sub-ADC one netlist, so CI judges them on the extracted sub-ADC. `make comparator-schematic` runs the
-30-sample bench once on the schematic. On this design it gave −18.2 to +22.3 mV (high) and −18.9 to
-+16.3 mV (low), mean ± 3σ at tt, with ±0.98 mV without mismatch. The schematic lost its estimated
-wire loads with this change (their nets lie inside the drawn cell now), which is why its figures
-differ from the −18.4 to +19.7 mV of the earlier datasheet.
+30-sample bench once on the schematic. On commit 1964628 it gave −18.2 to +22.3 mV (high) and −18.9
+to +16.3 mV (low), mean ± 3σ at tt, with +0.98 and −0.98 mV without mismatch. CI on the same commit
+gave −15.4 to +12.4 mV and −18.9 to +17.0 mV on the extraction, so here the schematic is the closer
+of the two to ±50 mV. The only change to the schematic in this step is that it lost its estimated
+wire loads (their nets lie inside the drawn cell now), and its +Vref/4 figure moved from the −18.4 to
++19.7 mV of the earlier datasheet. We did not trace which part of the extraction narrows the spread.

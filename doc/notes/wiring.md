@@ -44,3 +44,11 @@ noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), the noise estimat
 sampler. Each extracted top plate carries about 32 fF to VSS, 5.7 fF to the other top plate and
 4.6 fF to each of its own side's bottom plates (Cs and Cf alike, build/pex/sampler.spice), more
 than the 15 fF it replaced. Which change lowered the noise figure was not traced.
+
+## Decks copied outside signoff
+
+The decks name the wiring cell as `$ROOT/design/wiring.spice`, which signoff resolves for the decks
+it runs. The settling sweep and the probe bench copy the loop deck and run the copy themselves, where
+ngspice has no ROOT. The first `make settling-sweep` after the change stopped at every point with
+"Cannot read environmental variable ROOT" in loop_bench.log. Both scripts now put the project's path
+into that include, as they already did for the next stage's, and fail if the line is missing.
