@@ -106,7 +106,6 @@ def write(top, path):
     library.write_gds(str(path))
 
 
-
 def strip_to_track(cell, x, y, track_width):
     """A source or drain strip at x onto the Metal2 track at y, with up to three Via1 cuts across it."""
     count = max(1, min(3, int((track_width - 0.02 - VIA) // VIA1_PITCH) + 1))
@@ -134,6 +133,7 @@ def strap_gates(cell, device, x, bottom, y):
     box(cell, METAL1, centre - 0.105, bottom - 0.5, centre + 0.105, y - VIA / 2 - 0.05)
     cut(cell, VIA1, centre - VIA / 2, y - VIA / 2)
     return centre
+
 
 def main(build, name, description):
     """Command line of a layout script: draws its cell into --out."""

@@ -48,9 +48,11 @@ def joined(lines):
 
 def merge(lines):
     """Returns the netlist with MOS fingers merged, and a count of (fingers read, devices written)."""
-    out, groups, order, fingers = [], {}, [], 0
+    out, groups, fingers, scope = [], {}, 0, None
     for line in joined(lines):
         words = line.split()
+        if words and words[0].lower() == ".subckt":
+            scope = words[1]
         if not words or words[0][0] not in "xX":
             out.append(line)
             continue
@@ -78,14 +80,13 @@ def merge(lines):
         fingers += 1
         if drain == gate == source == bulk:
             continue
-        # the pair's orientation is that of its first finger
+        # the pair's orientation is that of its first finger; fingers merge only within one subcircuit
         width = round(value(parameters["w"]) * 1e9)
-        key = (model, gate, bulk, frozenset((drain, source)), parameters["l"], width)
+        key = (scope, model, gate, bulk, frozenset((drain, source)), parameters["l"], width)
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            **{field: 0.0 for field in SUMMED}, "rest": {
                                k: v for k, v in parameters.items() if k not in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = drain != group["drain"]
@@ -100,14 +101,14 @@ def merge(lines):
         if isinstance(entry, str):
             text.append(entry)
             continue
-        model, gate, bulk = entry[0], entry[1], entry[2]
+        model, gate, bulk = entry[1], entry[2], entry[3]
         group = groups[entry]
         rest = " ".join(f"{k}={v}" for k, v in group["rest"].items())
         text.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
                     f"w={group['w'] * 1e6:.6g}u {rest} ng={group['count']} "
                     f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
                     f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")
-    return text, fingers, len(order)
+    return text, fingers, len(groups)
 
 
 def main(argv=None):

@@ -32,6 +32,14 @@ def test_fingers_of_one_device_merge_with_areas_summed_and_flipped():
     assert fingers == 4 and devices == 2
 
 
+def test_fingers_in_two_subcircuits_stay_in_their_own():
+    text = MAGIC + MAGIC.replace(".subckt cell", ".subckt other").replace(".ends cell", ".ends other")
+    lines, fingers, devices = merged(text)
+    assert fingers == 8 and devices == 4
+    second = lines.index(".subckt other A B G VDD VSS")
+    assert sum(line.startswith("X0 ") and "ng=2" in line for line in lines[second:]) == 1
+
+
 def test_a_finger_of_another_width_stays_apart():
     lines, _, _ = merged()
     assert any(line.startswith("X2 ") and "w=1u" in line and "ng=1" in line for line in lines)
