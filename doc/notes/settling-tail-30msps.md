@@ -46,6 +46,11 @@ figure is cycle 9 at ss_hot, 30 µA, 30 MS/s, read at 13.3 ns, unless a row says
 | static step | the same with `static_step` |
 | loop | `signoff sim signoff/gadres.toml loop --corner ss_hot --samples 0 --at ibias=30e-6` |
 
+These runs were made with the sampler on its schematic. Since the sampler is drawn and extracted,
+the static decks need `--schematic`, because they read the switches' currents by device name and
+the extraction renumbers the devices. That puts every block on its schematic, the core included, so
+their figures can differ from those below.
+
 The probe bench is the residue bench with the stage's inner nodes written out. It prints two time
 constants of the stretch from 6 ns to the read. `tau_ns` fits ln|error| against the ideal residue,
 as the earlier notes did. `tau_final_ns` (benches/probe/tail.py) fits an exponential with its final
