@@ -5,7 +5,7 @@
 .subckt gadres VINP VINN VOUTP VOUTN VREFP VREFN VCM IBIAS P1 P1E P2 DH DL VDD VSS
 
 * clocks and sub-DAC decode
-XLOGIC P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB
+XLOGIC P1 P1E P2 DH DL PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB
 + STROBE CLEAR VDD VSS logic
 
 * comparators at +-Vref/4

@@ -1,9 +1,9 @@
 * gadres clock buffers, sub-DAC decode, comparator strobe and latch clear
 
-.subckt logic_inv A Y VDD VSS wn=0.5u wp=1u
+.subckt logic_inv A Y VDD VSS wn=0.5u wp=1u l=0.13u
 * fingers of about 2.5 um on the wide drivers
-XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={max(1, floor(wn/2.5e-6 + 0.5))}
-XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={max(1, floor(wp/2.5e-6 + 0.5))}
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} ng={max(1, floor(wn/2.5e-6 + 0.5))}
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l={l} ng={max(1, floor(wp/2.5e-6 + 0.5))}
 .ends logic_inv
 
 * Transmission gate held on. It stands in for one inverter delay in the branch with one stage fewer.
@@ -28,6 +28,20 @@ XMP2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u ; as XMP1
 XMP3 Y C VDD VDD sg13_lv_pmos w=1u l=0.13u ; as XMP1
 .ends logic_nand3
 
+* Y = not(E and (A and B or C and D)), the gate of the middle sub-DAC level
+.subckt logic_aoi E A B C D Y VDD VSS
+XMN1 Y E X1 VSS sg13_lv_nmos w=1.5u l=0.13u ; stack of three, as in logic_nand3
+XMN2 X1 A X2 VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
+XMN3 X2 B VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
+XMN4 X1 C X3 VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
+XMN5 X3 D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMN1
+XMP1 Y E VDD VDD sg13_lv_pmos w=1u l=0.13u ; one alone pulls high, as in logic_nand3
+XMP2 Y A X4 VDD sg13_lv_pmos w=2u l=0.13u ; two in series, twice as wide as XMP1
+XMP3 Y B X4 VDD sg13_lv_pmos w=2u l=0.13u ; as XMP2
+XMP4 X4 C VDD VDD sg13_lv_pmos w=2u l=0.13u ; as XMP2
+XMP5 X4 D VDD VDD sg13_lv_pmos w=2u l=0.13u ; as XMP2
+.ends logic_aoi
+
 * Complementary driver. OUT is the inverse of INB through three inverters, OUTB follows INB through a
 * pass gate and two inverters, so both outputs switch at about the same time. Scale 1 drives 1 pF.
 .subckt logic_driver INB OUT OUTB VDD VSS scale=1
@@ -39,7 +53,7 @@ XBAR1 BAR0 BAR1 VDD VSS logic_inv wn={scale*3.5u} wp={scale*7u} ; larger step, o
 XBAR2 BAR1 OUTB VDD VSS logic_inv wn={scale*14u} wp={scale*28u} ; as XOUT3
 .ends logic_driver
 
-.subckt logic P1 P1E P2 DH DHB DL DLB PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB
+.subckt logic P1 P1E P2 DH DL PH1 PH1B PH1E PH1EB PH2 PH2B RESET RESETB EH EHB EZ EZB EL ELB
 + STROBE CLEAR VDD VSS
 
 * bench clock inputs
@@ -64,10 +78,26 @@ XRCLR P2BAR RESETQ RESETQB VDD VSS logic_nand2
 XRESET RESETQB RESET RESETB VDD VSS logic_driver scale=1 ; about 0.8 pF of reset gates
 
 * sub-DAC decode
-XP2 P2BAR P2IN VDD VSS logic_inv wn=1u wp=2u ; drives three NAND3 inputs
-XNH P2IN DH DL EHBAR VDD VSS logic_nand3
-XNZ P2IN DL DHB EZBAR VDD VSS logic_nand3
-XNL P2IN DLB DHB ELBAR VDD VSS logic_nand3
+* The enables follow the code on DH and DL alone, D = DH + DL - 1: EH = P2.DH.DL,
+* EZ = P2.(DL.not DH + DH.not DL) and EL = P2.not DH.not DL, so one level is selected in every
+* P2, whatever the comparators do. A comparator still undecided when STROBE falls leaves both of
+* its latch outputs low, which reads as not above its threshold, as on the pin. A late decision
+* can only raise DH or DL, so within P2 a level only gives way to a higher one. The inverse
+* literals come through one inverter and the true ones through three more, slow ones, so the
+* level that is left opens before the next one closes, though EZ drives six times the NMOS gate
+* width of EH and turns off up to 0.13 ns slower than EH turns on (ss_cold).
+XP2 P2BAR P2IN VDD VSS logic_inv wn=1u wp=2u ; drives three decode gates
+XDHN DH DHN VDD VSS logic_inv wn=1u wp=2u ; the latch's only load here, fanout of about 3
+XDLN DL DLN VDD VSS logic_inv wn=1u wp=2u ; as XDHN
+XDHD1 DHN DHD1 VDD VSS logic_inv wn=0.5u wp=1u l=0.4u ; three long inverters, 0.45 ns at ss_cold
+XDHD2 DHD1 DHD2 VDD VSS logic_inv wn=0.5u wp=1u l=0.4u ; as XDHD1
+XDHP DHD2 DHP VDD VSS logic_inv wn=0.5u wp=1u l=0.4u ; as XDHD1, true literal
+XDLD1 DLN DLD1 VDD VSS logic_inv wn=0.5u wp=1u l=0.4u ; as XDHD1
+XDLD2 DLD1 DLD2 VDD VSS logic_inv wn=0.5u wp=1u l=0.4u ; as XDHD1
+XDLP DLD2 DLP VDD VSS logic_inv wn=0.5u wp=1u l=0.4u ; as XDHD1, true literal
+XNH P2IN DHP DLP EHBAR VDD VSS logic_nand3
+XNZ P2IN DLP DHN DHP DLN EZBAR VDD VSS logic_aoi
+XNL P2IN DHN DLN ELBAR VDD VSS logic_nand3
 XEH EHBAR EH EHB VDD VSS logic_driver scale=0.5 ; 0.5 pF
 XEZ EZBAR EZ EZB VDD VSS logic_driver scale=0.5 ; 0.5 pF
 XEL ELBAR EL ELB VDD VSS logic_driver scale=0.5 ; 0.5 pF

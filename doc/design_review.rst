@@ -70,7 +70,8 @@ or test that shows it. Findings are listed by their identifiers.
    * - DR-7
      - A comparator that resolves after P2 rises would first connect the previous cycle's level.
      - minor, settling loss
-     - The SR latches are cleared in every P1 and each sub-DAC enable waits for a fresh decision.
+     - The SR latches are cleared in every P1, so no sub-DAC enable follows the previous cycle's
+       decision.
      - residue bench at ±0.095 and ±0.105 V, the inputs nearest the thresholds
    * - R2-1
      - The stage rows are judged with the schematic OTA, while the requirements hold them with the
@@ -378,3 +379,9 @@ or test that shows it. Findings are listed by their identifiers.
        The stage runs 313 transistors instead of 519 and 660 wiring capacitors instead of 126, and
        a residue run takes 55 CPU seconds on average against 86 (2595 and 4026 over 47 runs).
      - the CI-time note; tests/test_merge_fingers.py
+   * - I-23
+     - A comparator undecided when STROBE fell left both latch outputs low: no sub-DAC level, Cs
+       floating (ss_cold).
+     - blocks residue_error
+     - Enables decoded from DH, DL and their inverses, true literals delayed.
+     - metastable bench

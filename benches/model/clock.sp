@@ -33,12 +33,10 @@ RP2 p2s p2 50
 
 * D = +1, so EH switches in P2 as well
 VDH dh 0 {vdd}
-VDHB dhb 0 0
 VDL dl 0 {vdd}
-VDLB dlb 0 0
 
 * clock generation and its loads
-XLOGIC p1 p1e p2 dh dhb dl dlb ph1 ph1b ph1e ph1eb ph2 ph2b reset resetb eh ehb ez ezb el elb
+XLOGIC p1 p1e p2 dh dl ph1 ph1b ph1e ph1eb ph2 ph2b reset resetb eh ehb ez ezb el elb
 + strobe clear vdd 0 logic
 XSAMPLER vcm vcm topp topn outp outn vcmi vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
 + reset resetb eh ehb ez ezb el elb vdd 0 sampler

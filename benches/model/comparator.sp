@@ -33,11 +33,10 @@ RCLEAR clear_source clear 50
 
 XDUT vinp vinn vrefp vrefn strobe clear dh dhb dl dlb vdd 0 subadc
 
-* decode gate inputs in the logic, estimated
-CDH dh 0 5f
-CDHB dhb 0 10f
-CDL dl 0 10f
-CDLB dlb 0 5f
+* the logic's input inverter on each of DH and DL (1 um / 2 um), estimated; DHB and DLB load
+* nothing outside the sub-ADC
+CDH dh 0 6f
+CDL dl 0 6f
 
 .control
 set num_threads=1

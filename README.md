@@ -47,6 +47,7 @@ datasheet has every row, its worst corner and its source.
 | the same inside the stage | ±50 mV | −18.3 to +14.0 and −12.8 to +14.4 mV | tt only | transistors |
 | Cs/Cf of the drawn array | ≤ 0.02% from one | 0.0016% | 0.0019% (ff_cold) | extracted sampler |
 | comparator decision 5 mV past its threshold | ≤ 1.5 ns | 0.74 ns | 1.24 ns (ss_hot) | extracted sub-ADC |
+| cycles without exactly the sub-DAC level that DH and DL name, inputs within 1.5 nV of a threshold | 0 | 0 | 0 (tt, ss_cold, ss_hot) | extracted sub-ADC and sampler, logic schematic |
 | power at 10, 20 and 30 MS/s | ≤ 0.75, 1.5 and 2.25 mW | 0.70, 1.34 and 1.99 mW | tt only | transistors |
 | model against transistors, 0.8 of the half period into P2 | ≤ 0.05% of FS | 0.013% | 0.016% (ss_hot, 30 MS/s) | model |
 | correction logic around the model, failed checks and unknown outputs after reset | 0 | 0 and 0 | no corner | RTL |

@@ -33,10 +33,12 @@ P1 tracks the input on Cs and Cf through transmission gates while the top plates
 input common mode VCMI and the OTA outputs are shorted. P1E falls 0.5 ns before P1. Its edge opens the
 top-plate switches, which fixes the sampled charge. The comparators are strobed about 100 ps later,
 from the buffered PH1E, so their kickback is never sampled, and they evaluate only until P2 rises,
-about 2 ns, because each evaluation takes charge from the reference taps. Their SR latches hold the
-decision through P2. In P2 the sub-DAC
-switch of each Cs closes only once this cycle's decision is latched, Cf closes around the OTA and the
-next stage samples the output. The output reset is set by P1 and released by P2, two gates after PH2
+about 2 ns, because each evaluation takes charge from the reference taps. Their SR latches, cleared
+while P1E is high, hold the decision through P2. In P2 each Cs goes to the level that the code on
+DH and DL names, Cf closes around the OTA and the next stage samples the output. A comparator still
+undecided when STROBE falls leaves its latch clear, which the pins and the sub-DAC alike read as not
+above its threshold; if it decides later in P2, the pin and the sub-DAC level move up together, the
+old level's switch opening before the new one's closes. The output reset is set by P1 and released by P2, two gates after PH2
 closes Cf, so the outputs stay shorted through the non-overlap. Without it the OTA would run its
 output open loop, on the charge that the input switches leave on the summing nodes, to the far side
 of the coming residue.
@@ -89,6 +91,7 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 | power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.70 and 1.99 mW | tt only | drawn blocks extracted, rest schematic |
 | tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.862 ns | 1.21 ns (ss_hot) | extracted sampler, rest schematic |
 | strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 116 ps | 73 ps (ff_cold) | drawn blocks extracted, rest schematic |
+| cycles without exactly the sub-DAC level that DH and DL name, inputs bisected to 1.5 nV of each threshold, read 20 ns into P2 (metastable_high, metastable_low, own rows) | 0 | 0, 0 | 0, 0 (tt, ss_cold and ss_hot) | drawn sub-ADC and sampler extracted, logic schematic |
 | output where PH2 closes the loop, 20 MS/s | | 28 mV | 34 mV (ss_cold) | drawn blocks extracted, rest schematic |
 | the next stage's switches closing against PH2, 20 MS/s | | −59 ps | −86 ps (ss_hot) | drawn blocks extracted, rest schematic |
 | reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | drawn blocks extracted, rest schematic |

@@ -32,4 +32,4 @@ The sub-ADC alone draws about 6.4 uA from VDD at 20 MS/s at tt (7.7 uW). This wa
 
 ## Caveats
 
-The comparator testbench starts every trial from an operating point, so it does not see charge that earlier cycles leave on the taps. The threshold testbench does, because it runs the whole stage for 26 cycles. A comparator that has not resolved by the end of the 2 ns strobe leaves both of its latch outputs low, and the logic then enables no sub-DAC switch in that cycle. At ss_hot the decision takes 0.97 ns at 5 mV of overdrive. In the stage the strobe lasted 1.96 ns at tt, 1.99 ns at ss_cold and 1.95 ns at ff_hot, so inputs within a small fraction of a millivolt of a threshold are the only ones at risk.
+The comparator testbench starts every trial from an operating point, so it does not see charge that earlier cycles leave on the taps. The threshold testbench does, because it runs the whole stage for 21 cycles. A comparator that has not resolved by the end of the 2 ns strobe leaves both of its latch outputs low. The logic reads that as not above the threshold, as the code on DH and DL does, and selects the level below; a decision that still comes in P2 moves the pin and the sub-DAC level up together. The metastable bench bisects each threshold to 1.5 nV at tt, ss_cold and ss_hot, with the logic and this block driving the sampler, and in each of its cycles exactly the level that the code names is selected 20 ns into P2, and no two at any time point of P2 (rows metastable_high and metastable_low; the undecided-comparator note has the runs). Such inputs also leave a decision latch half set at ss_cold: DH hovered near mid-rail for about 3 ns in one of the bench's trials before it settled.
