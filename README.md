@@ -29,24 +29,24 @@ P1 P1E P2 -------------------------------------------> logic
 ## Results
 
 Figures from `signoff run` on each configuration in signoff/ inside `.ci/run` on a clean clone of
-commit 1964628, which ended SIGNOFF PASS for all four. Every stage row is judged with the drawn
+commit f6b6195, which ended SIGNOFF PASS for all four. Every stage row is judged with the drawn
 core, sampler and sub-ADC extracted inside the stage and the other blocks on their schematics. The
 datasheet has every row, its worst corner and its source.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
 | residue error 20 ns into P2 | ≤ 0.15% of FS | 0.0060% | 0.021% (ss_hot) | transistors |
-| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.044% | tt only | transistors |
-| residue error at 30 MS/s and 30 µA (stretch) | ≤ 0.15% of FS | 0.012%, met | 0.0745% (ss_hot), met | transistors |
+| the same with the stage's offset removed, mean + 3σ of 30 runs | ≤ 0.15% of FS | 0.037% | tt only | transistors |
+| residue error at 30 MS/s and 30 µA (stretch) | ≤ 0.15% of FS | 0.012%, met | 0.0741% (ss_hot), met | transistors |
 | the same with IBIAS at 27 µA (ss_hot) and 33 µA (ff_cold) | ≤ 0.15% of FS | | 0.088% (ss_hot) | transistors |
 | residue error at 10 MS/s and 10 µA | ≤ 0.15% of FS | 0.0079% | 0.0091% (ff_hot) | transistors |
 | open-loop DC gain | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | extracted core, rest schematic |
 | phase margin, amplify-phase loop | ≥ 60° | 86.6° | 85.5° (ff_cold) | extracted core and sampler, rest schematic |
 | input-referred noise at 85 C, an estimate from .noise plus sampled-capacitor noise | ≤ 150 µV rms | 135.4 µV | 143.5 µV (ff_cold) | extracted core and sampler, rest schematic |
 | +Vref/4 and −Vref/4 thresholds, mean ± 3σ of 30 runs, sub-ADC alone | ±50 mV | −15.4 to +12.4 and −18.9 to +17.0 mV | tt only | extracted sub-ADC (on schematic, as stated, −18.2 to +22.3 and −18.9 to +16.3 mV by `make comparator-schematic`) |
-| the same inside the stage | ±50 mV | −18.3 to +14.0 and −12.8 to +14.4 mV | tt only | transistors |
+| the same inside the stage | ±50 mV | −18.4 to +19.7 and −16.4 to +16.8 mV | tt only | transistors |
 | Cs/Cf of the drawn array | ≤ 0.02% from one | 0.0016% | 0.0019% (ff_cold) | extracted sampler |
-| comparator decision 5 mV past its threshold | ≤ 1.5 ns | 0.74 ns | 1.24 ns (ss_hot) | extracted sub-ADC |
+| comparator decision 5 mV past its threshold | ≤ 1.5 ns | 0.75 ns | 1.25 ns (ss_hot) | extracted sub-ADC |
 | cycles without exactly the sub-DAC level that DH and DL name, inputs within 1.5 nV of a threshold | 0 | 0 | 0 (tt, ss_cold, ss_hot) | extracted sub-ADC and sampler, logic schematic |
 | power at 10, 20 and 30 MS/s | ≤ 0.75, 1.5 and 2.25 mW | 0.70, 1.34 and 1.99 mW | tt only | transistors |
 | model against transistors, 0.8 of the half period into P2 | ≤ 0.05% of FS | 0.013% | 0.016% (ss_hot, 30 MS/s) | model |

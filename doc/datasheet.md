@@ -64,11 +64,11 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
 | residue error, 20 ns into P2 (residue_typical, residue_error) | ≤ 0.15% of FS | 0.0060% | 0.021% (ss_hot) | drawn blocks extracted, rest schematic |
-| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.044% | tt only | drawn blocks extracted, rest schematic |
-| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.012%, met | 0.0745% (ss_hot), met at every corner | drawn blocks extracted, rest schematic |
-| the same with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_30msps_bias_low, residue_30msps_bias_high, own rows) | ≤ 0.15% of FS | | 0.088% (27 µA, ss_hot), 0.0096% (33 µA, ff_cold) | drawn blocks extracted, rest schematic |
+| residue error with the stage's own offset removed, mean + 3σ of 30 runs (residue_no_offset, own row) | ≤ 0.15% of FS | 0.037% | tt only | drawn blocks extracted, rest schematic |
+| residue error at 30 MS/s and 30 µA, read 13.3 ns into P2 (settling_30msps, stretch) | ≤ 0.15% of FS | 0.012%, met | 0.0741% (ss_hot), met at every corner | drawn blocks extracted, rest schematic |
+| the same with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_30msps_bias_low, residue_30msps_bias_high, own rows) | ≤ 0.15% of FS | | 0.088% (27 µA, ss_hot), 0.0098% (33 µA, ff_cold) | drawn blocks extracted, rest schematic |
 | residue error at 10 MS/s and 10 µA, read 40 ns into P2 (residue_10msps, own row) | ≤ 0.15% of FS | 0.0079% | 0.0091% (ff_hot) | drawn blocks extracted, rest schematic |
-| residue error at 20 MS/s with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.027% (18 µA, ss_hot), 0.012% (22 µA, ff_cold) | drawn blocks extracted, rest schematic |
+| residue error at 20 MS/s with IBIAS 10% low at ss_hot and 10% high at ff_cold (residue_bias_low, residue_bias_high, own rows) | ≤ 0.15% of FS | | 0.0265% (18 µA, ss_hot), 0.012% (22 µA, ff_cold) | drawn blocks extracted, rest schematic |
 | open-loop DC gain at VCM (dc_gain) | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | extracted core, rest schematic |
 | the same in signoff/ota_core.toml at tt, ss_hot and ff_cold (core_dc_gain, own row) | ≥ 66 dB | 85.7 dB | 80.3 dB (ss_hot) | extracted core, rest schematic |
 | open-loop DC gain at VCM ± 0.2 V, 20 µA | budget 66 dB | 84.6 dB | 77.0 dB (ss_hot) | extracted core, rest schematic |
@@ -83,17 +83,17 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 | −Vref/4 threshold error, mean ± 3σ of 30 runs, sub-ADC alone (comparator_low) | ±50 mV | −18.9 to +17.0 mV | tt only | extracted sub-ADC (stated on schematic, see below) |
 | both threshold errors of the sub-ADC alone at each corner (subadc_threshold_high, subadc_threshold_low, own rows) | ±50 mV | −1.0 mV, +0.2 mV | −4.1 mV, +3.7 mV (ss_cold) | extracted sub-ADC |
 | the same, held to the 5 mV systematic budget at tt, ss_cold, ss_hot and ff_cold (drawn_threshold_high, drawn_threshold_low, own rows of signoff/subadc.toml) | ±5 mV | −1.0 mV, +0.2 mV | −4.1 mV, +3.7 mV (ss_cold) | extracted sub-ADC |
-| comparator decision 5 mV past its threshold, from the strobe (drawn_decision_time, own row of signoff/subadc.toml) | ≤ 1.5 ns | 0.74 ns | 1.24 ns (ss_hot) | extracted sub-ADC |
+| comparator decision 5 mV past its threshold, from the strobe (drawn_decision_time, own row of signoff/subadc.toml) | ≤ 1.5 ns | 0.75 ns | 1.25 ns (ss_hot) | extracted sub-ADC |
 | both threshold errors inside the stage (own rows) | ±50 mV | −0.2 mV, −0.2 mV | −2.1 mV, +1.8 mV (ss_cold) | drawn blocks extracted, rest schematic |
-| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −18.3 to +14.0 mV, −12.8 to +14.4 mV | tt only | drawn blocks extracted, rest schematic |
+| +Vref/4 and −Vref/4 threshold errors inside the stage, mean ± 3σ of 30 runs (own rows) | ±50 mV | −18.4 to +19.7 mV, −16.4 to +16.8 mV | tt only | drawn blocks extracted, rest schematic |
 | Cs/Cf of the drawn array, read as charge into the held summing nodes, the worse side (cs_cf_ratio, own row of signoff/sampler.toml) | ≤ 0.02% | 0.0016% | 0.0019% (ff_cold) | extracted sampler |
 | power at 20 MS/s (power) | ≤ 1.5 mW | 1.34 mW | tt only | drawn blocks extracted, rest schematic |
 | power at 10 and 30 MS/s (power_10msps, power_30msps, own rows) | ≤ 0.75 and 2.25 mW | 0.70 and 1.99 mW | tt only | drawn blocks extracted, rest schematic |
 | tracking time constant (tracking_tau, own row) | ≤ 2.3 ns | 0.862 ns | 1.21 ns (ss_hot) | extracted sampler, rest schematic |
-| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 116 ps | 73 ps (ff_cold) | drawn blocks extracted, rest schematic |
+| strobe after PH1E (strobe_lag, own row) | ≥ 0 ps | 115 ps | 73 ps (ff_cold) | drawn blocks extracted, rest schematic |
 | cycles without exactly the sub-DAC level that DH and DL name, inputs bisected to 1.5 nV of each threshold, read 20 ns into P2 (metastable_high, metastable_low, own rows) | 0 | 0, 0 | 0, 0 (tt, ss_cold and ss_hot) | drawn sub-ADC and sampler extracted, logic schematic |
-| output where PH2 closes the loop, 20 MS/s | | 28 mV | 34 mV (ss_cold) | drawn blocks extracted, rest schematic |
-| the next stage's switches closing against PH2, 20 MS/s | | −59 ps | −86 ps (ss_hot) | drawn blocks extracted, rest schematic |
+| output where PH2 closes the loop, 20 MS/s | | 28 mV | 35 mV (ss_cold) | drawn blocks extracted, rest schematic |
+| the next stage's switches closing against PH2, 20 MS/s | | −56 ps | −85 ps (ss_hot) | drawn blocks extracted, rest schematic |
 | reference drop in 10 Ω, at the residue read | budget 0.005% | 0.0043% | 0.0064% (ff_hot) | drawn blocks extracted, rest schematic |
 | model against transistors, 20 ns into P2, model noise off (model_agreement) | ≤ 0.05% of FS | 0.013% | tt only | model, against drawn blocks extracted, rest schematic |
 | the same at ss_hot, at 20 MS/s and at 30 MS/s with 30 µA, read 13.3 ns into P2 (model_agreement_ss_hot, model_agreement_ss_hot_30msps, own rows) | ≤ 0.05% of FS | | 0.012% and 0.016% | model, against drawn blocks extracted, rest schematic |
@@ -108,7 +108,7 @@ through 50 Ω. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C), ss_hot (
 | 10-bit pipeline SNDR, this stage's model first, ideal back end (pipeline_sndr, stretch) | ≥ 58 dB | 60.5 dB, met | tt only | model |
 
 Every figure in the table comes from `signoff run` of signoff/gadres.toml, signoff/ota_core.toml,
-signoff/sampler.toml and signoff/subadc.toml inside `.ci/run` on a clean clone of commit 1964628 (CI=true, an empty HOME and the
+signoff/sampler.toml and signoff/subadc.toml inside `.ci/run` on a clean clone of commit f6b6195 (CI=true, an empty HOME and the
 distribution's python3 first on PATH; SIGNOFF PASS on all four configurations). The
 gain at VCM ± 0.2 V at 20 µA, the output where PH2 closes (`excursion_mv`), the next stage's lag
 (`nextstage_lag_ps`) and the reference drop are figures that the ota_ac and residue benches print
@@ -128,7 +128,7 @@ The comparator thresholds are the mean plus and minus three sample sigmas of 30 
 found by a binary search of the input, once on the sub-ADC alone and once inside the running stage,
 where the strobe and the reference taps behave as in use. comparator_high and comparator_low state
 their thresholds on schematic. Since the sub-ADC is drawn, CI judges them on its extraction, and
-`make comparator-schematic` runs the same 30 samples once on the schematic, outside CI. On commit 1964628 it gave −18.2 to +22.3 mV for the +Vref/4 threshold and −18.9 to +16.3 mV for
+`make comparator-schematic` runs the same 30 samples once on the schematic, outside CI. On commit f6b6195 it gave −18.2 to +22.3 mV for the +Vref/4 threshold and −18.9 to +16.3 mV for
 the −Vref/4 threshold, against −15.4 to +12.4 and −18.9 to +17.0 mV on the extraction, so the
 schematic is the closer of the two to ±50 mV here (27.7 mV of margin against 31.1 mV). The
 schematic has no wiring inside the sub-ADC since its estimates moved to the extraction.
@@ -144,9 +144,9 @@ has the design).
 |---|---|---|---|
 | IBIAS | 10 µA | 20 µA | 30 µA |
 | read after P2 rises | 40 ns | 20 ns | 13.3 ns |
-| worst residue error, nominal IBIAS | 0.0091% (ff_hot, of tt, ss_cold and ff_hot) | 0.021% (ss_hot) | 0.0745% (ss_hot) |
-| worst residue error, IBIAS 10% low at ss_hot | | 0.027% | 0.088% |
-| worst residue error, IBIAS 10% high at ff_cold | | 0.012% | 0.0096% |
+| worst residue error, nominal IBIAS | 0.0091% (ff_hot, of tt, ss_cold and ff_hot) | 0.021% (ss_hot) | 0.0741% (ss_hot) |
+| worst residue error, IBIAS 10% low at ss_hot | | 0.0265% | 0.088% |
+| worst residue error, IBIAS 10% high at ff_cold | | 0.012% | 0.0098% |
 | model against transistors at ss_hot | | 0.012% | 0.016% |
 | power at tt | 0.70 mW | 1.34 mW | 1.99 mW |
 | energy per conversion at tt | 70 pJ | 67 pJ | 66 pJ |
@@ -167,17 +167,17 @@ an offset. Over the 30 mismatch runs at tt of the run named under Performance:
 
 | figure | mean | 3σ | range of mean ± 3σ |
 |---|---|---|---|
-| output offset | −0.20 mV | 5.9 mV | −6.1 to +5.7 mV |
-| the same, referred to the stage input | −0.10 mV | 3.0 mV | −3.1 to +2.9 mV |
-| gain error | +0.002% | 0.024% | −0.022 to +0.026% |
-| worst residue error with the offset removed | 0.013% of FS | 0.031% of FS | up to 0.044% of FS |
-| worst residue error with the offset in | 0.20% of FS | 0.48% of FS | up to 0.68% of FS |
+| output offset | −0.25 mV | 5.1 mV | −5.4 to +4.9 mV |
+| the same, referred to the stage input | −0.13 mV | 2.6 mV | −2.7 to +2.4 mV |
+| gain error | +0.004% | 0.020% | −0.015 to +0.024% |
+| worst residue error with the offset removed | 0.011% of FS | 0.026% of FS | up to 0.037% of FS |
+| worst residue error with the offset in | 0.19% of FS | 0.35% of FS | up to 0.54% of FS |
 
 Nearly all of the mismatch error is offset. The input pair, the folding sinks and their CMC share
 contribute about equally, and the boost amplifiers and loads the rest (the offset-budget note has the
 split). A stage offset adds the same voltage to every residue. The next stage's comparators see it
 as a shift of their input, which the ±Vref/4 redundancy of the 1.5-bit stages absorbs, since
-6 mV is small against 100 mV, and the digital correction then carries it through as a fixed offset of
+5 mV is small against 100 mV, and the digital correction then carries it through as a fixed offset of
 the converter. It adds no nonlinearity, so the stage is held to its offset-free error, and the
 converter's offset is a system figure.
 
@@ -233,7 +233,7 @@ apply.
 |---|---|---|---|
 | model against transistors (limit 0.05%) | 0.013% | 0.012% | 0.016% |
 | model's own residue error | 0.0076% | 0.022% | 0.063% |
-| transistors' residue error | 0.0060% | 0.021% | 0.0745% |
+| transistors' residue error | 0.0060% | 0.021% | 0.0741% |
 
 The crossover overstates the loop's speed where the switches in series with Cs and the next stage's
 capacitors add lead, and understates it at tt, so the model takes GBW from the step. With GBW = ωc/β
@@ -351,7 +351,7 @@ clear of the strobe and latch nodes. Both nets of every mirror pair carry the sa
 crossings: P and Q carry 10.7 fF of wiring each and A and B 8.4 fF (the sub-ADC layout note, which
 has the two design failures that set this drawing). Alone and without mismatch, the extracted
 sub-ADC's thresholds lie within 4.1 mV of nominal and it decides 5 mV past a threshold in
-at most 1.24 ns (ss_hot), both figures over tt, ss_cold, ss_hot and ff_cold in the rows of
+at most 1.25 ns (ss_hot), both figures over tt, ss_cold, ss_hot and ff_cold in the rows of
 signoff/subadc.toml.
 
 ![sub-ADC layout](img/subadc_layout.png)

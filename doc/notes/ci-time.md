@@ -290,3 +290,33 @@ step had stood at +16.9% over 95d9181 against its 10% (018c9ec, above), and in t
 d56461f stood at +19.9%. The current design is 23.0% under 95d9181, so that growth is gone and its
 pending row was taken off the list. The faults row of 95d9181 holds swapped_high_taps at 317 s, since
 it then ran the 30 mismatch samples of comparator_high.
+
+### With the metastable bench
+
+The mend of the sub-DAC decode adds the metastable bench (three runs of 50 one-cycle trials of the
+logic, the sub-ADC and the sampler) and 16 transistors to the logic, which every stage run carries.
+Both sides were measured inside `.ci/run` on a clean clone on this machine, as in the section
+before, with the two runs at the same time (8 cores, a load of 13 to 17):
+
+| bench | d661c5c | f6b6195 | runs |
+|---|---:|---:|---|
+| residue | 2993 | 3228 | 47, 47 |
+| threshold | 1943 | 2111 | 35, 35 |
+| loop | 546 | 560 | 66, 66 |
+| metastable | | 456 | 3 |
+| comparator (both configurations) | 404 | 423 | 39, 39 |
+| model | 273 | 276 | 3, 3 |
+| flow | 80 | 76 | 1, 1 |
+| ota_ac (both configurations) | 36 | 37 | 11, 11 |
+| noise | 10 | 9 | 5, 5 |
+| sampler | 8 | 10 | 3, 3 |
+| tracking | 6 | 6 | 5, 5 |
+| logic and unmapped | 2 | 3 | |
+| faults | 184 | 204 | 7, 7 |
+| benches and faults | 6484 | 7396 | |
+| against d661c5c | | +14.1% | |
+
+Both ended SIGNOFF PASS on every configuration, in 1722 s (d661c5c) and 1831 s (f6b6195) of wall
+time. The metastable bench is 456 of the 912 CPU seconds added. A residue run costs 7.9% more and a
+threshold run 8.7% more, runs that now carry the added transistors of the decode; how much of that
+is theirs and how much is the load of the two runs at once was not measured apart.

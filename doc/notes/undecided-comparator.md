@@ -44,8 +44,8 @@ The committed bench, run on commit d661c5c with the logic instance's old ports
 | corner | misses, high and low | trials left undecided, high and low | latest decision after STROBE rose |
 |---|---|---|---|
 | tt | 0, 0 | 0, 0 | 1.53 ns |
-| ss_cold | 7, 8 | 7, 8 | 2.61 ns |
-| ss_hot | 5, 4 | 5, 4 | 2.41 ns |
+| ss_cold | 7, 7 | 7, 7 | 2.63 ns |
+| ss_hot | 5, 5 | 5, 5 | 2.41 ns |
 
 Every miss was a cycle with no level selected 20 ns into P2. STROBE is about 1.8 ns wide, so many
 decisions came after it fell and still set their latches; at tt none was late.
@@ -69,12 +69,18 @@ decisions came after it fell and still set their latches; at tt none was late.
    after EH, so the lead must exceed 0.24 ns; with 0.45 ns, EH rose 0.35 ns after EZB. This trial
    is the test of the explanation of attempt 1: only the lead changed, and the overlap went.
 
-With the third attempt the bench counts no miss at tt, ss_cold or ss_hot, with 7 and 8 trials left
-undecided at ss_cold and 5 and 4 at ss_hot, so the undecided case is among the cycles judged (runs
-of the working tree, `signoff sim signoff/gadres.toml metastable --corner C --samples 0`). The rows
-metastable_high and metastable_low hold it at those three corners; the datasheet gives the figures
-of the CI run.
+In the CI run of commit f6b6195 (`.ci/run` on a clean clone) the bench counts no miss at tt,
+ss_cold or ss_hot. The undecided case is among the cycles judged: 6 and 5 trials were left
+undecided at ss_cold and 5 and 6 at ss_hot, and the latest decisions came 2.59 and 2.38 ns after
+STROBE rose. At tt none was undecided (latest 1.48 ns). The rows metastable_high and
+metastable_low hold this at those three corners.
 
-A decision that comes just before P2 now reaches EH or EZ up to 0.45 ns later than before. The
-residue bench's inputs nearest the thresholds decide about 1 ns after the strobe rises, well before
-P2, so its figures do not see this.
+A decision that comes just before P2 now reaches EH or EZ up to about 0.6 ns later than before
+(one inverter and the 0.45 ns lead at ss_cold). Against d661c5c in the same pair of CI runs, the
+residue rows at the corners moved by at most 0.0006% of full scale, both ways. The mismatch rows moved more
+(the in-stage +Vref/4 threshold's mean + 3σ from +14.0 to +19.7 mV, the offset-free residue from
+0.044% to 0.037%): sample by sample the in-stage thresholds are unrelated to those before (sample 3:
+−0.6 mV before, +13.1 mV now), so the 16 added transistors changed every sample's draws, while the
+nominal in-stage thresholds did not move. The decision time of the sub-ADC alone rose from 0.74 to
+0.75 ns at tt and from 1.24 to 1.25 ns at ss_hot, since its bench now loads DH and DL with the
+logic's inverter.
