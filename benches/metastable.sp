@@ -71,9 +71,14 @@ let high_misses = -1
 let low_misses = -1
 let which = 0
 while which < 2
+  * the search's latch outputs: DH and DHB for the high comparator, DL and DLB for the low one
   let nominal = 0.1
+  set pos = dh
+  set neg = dhb
   if which eq 1
     let nominal = -0.1
+    set pos = dl
+    set neg = dlb
   end
   let bottom = nominal - 0.025
   let top = nominal + 0.025
@@ -94,13 +99,8 @@ while which < 2
     if time[last] < tstop - 1p
       let short = short + 1
     end
-    if which eq 0
-      let above = v(dh)[last] gt half
-      let below = v(dhb)[last] gt half
-    else
-      let above = v(dl)[last] gt half
-      let below = v(dlb)[last] gt half
-    end
+    let above = v($pos)[last] gt half
+    let below = v($neg)[last] gt half
 
     * the level that the code names, and the levels selected at the read and through P2: a level
     * is selected while its NMOS gates are above half the supply or its PMOS gates below
@@ -128,19 +128,11 @@ while which < 2
 
     * how late the comparator decided, from the strobe's rise
     if above or below
-      if which eq 0
-        if above
-          meas tran decided trig v(strobe) val=$&half rise=1 targ v(dh) val=$&half rise=1
-        else
-          meas tran decided trig v(strobe) val=$&half rise=1 targ v(dhb) val=$&half rise=1
-        end
-      else
-        if above
-          meas tran decided trig v(strobe) val=$&half rise=1 targ v(dl) val=$&half rise=1
-        else
-          meas tran decided trig v(strobe) val=$&half rise=1 targ v(dlb) val=$&half rise=1
-        end
+      set out = $neg
+      if above
+        set out = $pos
       end
+      meas tran decided trig v(strobe) val=$&half rise=1 targ v($out) val=$&half rise=1
       if decided > slowest
         let slowest = decided
       end
